@@ -1,0 +1,66 @@
+# Virlo build, benches and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := virlo_sf virlo_oa virlo_amp2 virlo_cmp virlo_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/virlo.toml
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all netlists rtl synth chain trim noise logic flow idle startup gain trip stab \
+        layout pex falsewake crossings test check clean
+
+all: netlists rtl synth
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# CONTROLLER
+rtl: build/rtl/virlo_ctrl_cosim.vvp
+
+build/rtl/virlo_ctrl_cosim.vvp: rtl/virlo_ctrl.sv rtl/virlo_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/virlo_ctrl.sv rtl/virlo_ctrl_cosim.sv
+
+synth: build/synth/virlo_ctrl_cells.spice
+
+build/synth/virlo_ctrl_cells.spice: rtl/virlo_ctrl.sv flow/synth.ys flow/netlist_spice.py
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -s flow/synth.ys
+	$(PYTHON) flow/netlist_spice.py build/synth/virlo_ctrl_synth.v $@
+
+# BENCHES AT ONE CORNER
+chain trim noise idle startup gain trip stab: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: rtl
+	$(PYTHON) benches/logic.py
+
+flow: synth
+	$(PYTHON) benches/flow.py
+
+# NOT BUILT YET
+layout pex falsewake crossings:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

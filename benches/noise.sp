@@ -1,0 +1,51 @@
+Virlo input-referred noise of the asleep signal path
+.include $ROOT/spice/virlo_afe.sp
+.include $ROOT/benches/board.sp
+.include ../build/xschem/virlo_sf.spice
+.include ../build/xschem/virlo_oa.spice
+.include ../build/xschem/virlo_amp2.spice
+.include ../build/xschem/virlo_cmp.spice
+.include ../build/xschem/virlo_bias.spice
+
+* SUPPLY AND BOARD
+vsupply VDD 0 {vdd}
+vss VSS 0 0
+xibias IBIAS VDD board_ibias
+
+* STATIC PINS
+* Asleep and armed: every settle switch open, follower in low-power mode.
+ven EN 0 {vdd}
+vsettle_sf SETTLE_SF 0 0
+vsettle_oa SETTLE_OA 0 0
+vsettle_amp2 SETTLE_AMP2 0 0
+vnormal NORMAL 0 0
+vtrim3 TRIM3 0 0
+vtrim2 TRIM2 0 {vdd}
+vtrim1 TRIM1 0 0
+vtrim0 TRIM0 0 {vdd}
+
+* MICROPHONE AND MACRO
+vtone TONE 0 dc 0 ac 1
+xmems TONE MEMS board_mems
+xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
++ SETTLE_SF SETTLE_OA SETTLE_AMP2 NORMAL BIAS_OK CMP1 CMP0 virlo_afe
+csfout SFOUT 0 200f
+
+.option sparse
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+ac dec 40 600 2000
+let gain_mems = mag(v(xafe.AP, xafe.AN) / v(MEMS))
+let gain_source = mag(v(MEMS))
+wrdata gain.dat gain_mems gain_source
+noise v(xafe.AP, xafe.AN) vtone dec 40 600 2000 1
+setplot noise1
+wrdata spectrum.dat onoise_spectrum
+setplot noise2
+print all > contributions.txt
+.endc
+.end

@@ -1,0 +1,495 @@
+// Self-checking testbench of the wake controller against a cycle model.
+`timescale 1ns / 1ps
+
+module virlo_ctrl_tb;
+
+    localparam real PERIOD = 30518.0;  // 32.768 kHz, rounded to the ns
+    localparam real EIGHTH = PERIOD / 8.0;
+    localparam real SIXTEENTH = PERIOD / 16.0;
+    localparam int  MAX_REPORTS = 20;
+
+    localparam int MODE_RESET  = 0;
+    localparam int MODE_START  = 1;
+    localparam int MODE_LISTEN = 2;
+    localparam int MODE_RISE   = 3;
+    localparam int MODE_AWAKE  = 4;
+    localparam int MODE_FALL   = 5;
+
+    // DUT
+    logic       CLK = 1'b0;
+    logic       EN = 1'b1;
+    logic       BIAS_OK = 1'b1;
+    logic [1:0] CMP = 2'b00;
+    logic [2:0] HOLD = 3'd0;
+    logic       WUP;
+    logic       ARMED;
+    logic       NORMAL;
+    logic       SETTLE_SF;
+    logic       SETTLE_OA;
+    logic       SETTLE_AMP2;
+
+    virlo_ctrl dut (
+        .CLK         (CLK),
+        .EN          (EN),
+        .BIAS_OK     (BIAS_OK),
+        .CMP         (CMP),
+        .HOLD        (HOLD),
+        .WUP         (WUP),
+        .ARMED       (ARMED),
+        .NORMAL      (NORMAL),
+        .SETTLE_SF   (SETTLE_SF),
+        .SETTLE_OA   (SETTLE_OA),
+        .SETTLE_AMP2 (SETTLE_AMP2)
+    );
+
+    always #(PERIOD / 2.0) CLK = ~CLK;
+
+    // SCOREBOARD
+    int failures = 0;
+    int checks = 0;
+    int reset_unknowns = 0;
+    int reports = 0;
+    bit checking = 0;
+    integer seed = 32'h5eed_0017;
+
+    // REFERENCE MODEL
+    int  mode = MODE_RESET;
+    int  age = 0;
+    int  quiet = 0;
+    int  due = -1;             // clock edge that acts on the pending edge
+    int  cycle = 0;
+    bit  released = 0;
+    bit  model_armed = 0;
+    bit  window_open = 0;
+    bit  edge_event = 0;
+    bit  reset_event = 0;
+    int  hold_late = 0;        // HOLD as the controller sees it
+    int  hold_early = 0;
+    logic [5:0] expected;
+
+    always @(CMP) edge_event = 1'b1;
+
+    always @(EN or BIAS_OK) begin
+        if (!(EN === 1'b1 && BIAS_OK === 1'b1)) reset_event = 1'b1;
+    end
+
+    function automatic bit in_reset();
+        return reset_event || !(EN === 1'b1 && BIAS_OK === 1'b1);
+    endfunction
+
+    function automatic logic [5:0] model_outputs();
+        logic wake;
+        logic sf;
+        logic oa;
+        logic amp2;
+        wake = (mode == MODE_RISE || mode == MODE_AWAKE);
+        sf   = (mode == MODE_RESET) || (mode == MODE_START && age < 32)
+               || (mode == MODE_FALL && age < 16);
+        oa   = (mode == MODE_RESET) || (mode == MODE_START && age < 34)
+               || (mode == MODE_RISE) || (mode == MODE_FALL && age < 18);
+        amp2 = (mode == MODE_RESET) || (mode == MODE_START && age < 36)
+               || (mode == MODE_RISE) || (mode == MODE_FALL && age < 20);
+        return {wake, model_armed, wake, sf, oa, amp2};
+    endfunction
+
+    // One call for every rising CLK edge, before the outputs settle.
+    task automatic model_step();
+        bit seen;
+        int limit;
+
+        cycle = cycle + 1;
+
+        // A request still present holds the synchroniser clear. One that
+        // ended since the last edge lets this edge count as the first quiet one.
+        if (in_reset()) begin
+            released    = !(EN !== 1'b1 || BIAS_OK !== 1'b1);
+            reset_event = 1'b0;
+            edge_event  = 1'b0;
+            mode        = MODE_RESET;
+            model_armed = 1'b0;
+            window_open = 1'b0;
+            due         = -1;
+            hold_early  = 0;
+            hold_late   = 0;
+            return;
+        end
+
+        if (mode == MODE_RESET) begin
+            edge_event = 1'b0;
+            if (released) begin
+                mode = MODE_START;
+                age  = 0;
+            end
+            released = 1'b1;
+            return;
+        end
+
+        // An edge in an open interval is acted on three edges later, and
+        // later edges before then are merged into it.
+        if (edge_event && window_open && due < 0) due = cycle + 2;
+        edge_event = 1'b0;
+        seen = (due == cycle);
+        if (seen) due = -1;
+        limit = 2 << hold_late;
+
+        case (mode)
+            MODE_START: begin
+                age = age + 1;
+                if (age == 40) begin
+                    mode = MODE_LISTEN;
+                    model_armed = 1'b1;
+                end
+            end
+            MODE_LISTEN: begin
+                if (seen) begin
+                    mode = MODE_RISE;
+                    age  = 0;
+                end
+            end
+            MODE_RISE: begin
+                age = age + 1;
+                if (age == 4) begin
+                    mode  = MODE_AWAKE;
+                    quiet = 0;
+                end
+            end
+            MODE_AWAKE: begin
+                if (seen) begin
+                    quiet = 0;
+                end else if (quiet + 1 >= limit) begin
+                    mode = MODE_FALL;
+                    age  = 0;
+                end else begin
+                    quiet = quiet + 1;
+                end
+            end
+            MODE_FALL: begin
+                age = age + 1;
+                if (age == 24) mode = MODE_LISTEN;
+            end
+            default: ;
+        endcase
+
+        hold_late  = hold_early;
+        hold_early = HOLD;
+
+        window_open = (mode == MODE_LISTEN || mode == MODE_AWAKE) && !seen;
+        if (!window_open) due = -1;
+    endtask
+
+    // COMPARISON
+    function automatic logic [5:0] dut_outputs();
+        return {WUP, ARMED, NORMAL, SETTLE_SF, SETTLE_OA, SETTLE_AMP2};
+    endfunction
+
+    task automatic compare(input logic [5:0] wanted, input int where);
+        logic [5:0] seen_outputs;
+        seen_outputs = dut_outputs();
+        checks = checks + 1;
+        if (seen_outputs !== wanted) begin
+            failures = failures + 1;
+            if (reports < MAX_REPORTS) begin
+                reports = reports + 1;
+                $display("mismatch at %0t ns (case %0d, cycle %0d, mode %0d): got %b, want %b",
+                         $time, where, cycle, mode, seen_outputs, wanted);
+            end
+        end
+    endtask
+
+    int scenario = 0;
+
+    always @(posedge CLK) begin
+        model_step();
+        expected = model_outputs();
+        #1;
+        if (checking) compare(expected, scenario);
+    end
+
+    // WUP PULSE AND GAP WIDTHS
+    real last_wup_change = -1.0;
+
+    always @(WUP) begin
+        if (checking && last_wup_change >= 0.0 && ($realtime - last_wup_change) < 6.0 * PERIOD - 1.0) begin
+            failures = failures + 1;
+            if (reports < MAX_REPORTS) begin
+                reports = reports + 1;
+                $display("WUP %s of %0.2f periods at %0t ns (case %0d)", WUP ? "gap" : "pulse",
+                         ($realtime - last_wup_change) / PERIOD, $time, scenario);
+            end
+        end
+        last_wup_change = $realtime;
+    end
+
+    // STIMULUS HELPERS
+    function automatic int random_range(int low, int high);
+        int span;
+        span = high - low + 1;
+        return low + ($unsigned($random(seed)) % span);
+    endfunction
+
+    function automatic real random_phase();
+        return 10.0 + real'(random_range(0, 30000));
+    endfunction
+
+    task automatic wait_cycles(int count);
+        repeat (count) @(posedge CLK);
+    endtask
+
+    task automatic to_phase(real offset);
+        @(posedge CLK);
+        #(offset);
+    endtask
+
+    int edge_count = 0;
+
+    task automatic cmp_edge();
+        CMP[edge_count % 2] = ~CMP[edge_count % 2];
+        edge_count = edge_count + 1;
+    endtask
+
+    task automatic pulse_reset(bit by_bias, real width);
+        last_wup_change = -1.0;
+        if (by_bias) BIAS_OK = 1'b0;
+        else         EN = 1'b0;
+        #1;
+        compare(6'b000111, scenario);
+        #(width - 1.0);
+        EN = 1'b1;
+        BIAS_OK = 1'b1;
+    endtask
+
+    // Reset, then wait until capture opens.
+    task automatic rearm(bit by_bias);
+        to_phase(SIXTEENTH);
+        pulse_reset(by_bias, PERIOD);
+        wait_cycles(44);
+    endtask
+
+    task automatic wait_listening();
+        @(posedge CLK);
+        while (mode != MODE_LISTEN) @(posedge CLK);
+        wait_cycles(4);
+    endtask
+
+    // DIRECTED CASES
+    task automatic edge_trains();
+        int spacings [3] = '{13, 20, 33};
+        for (int hold = 0; hold < 8; hold++) begin
+            for (int index = 0; index < 3; index++) begin
+                scenario = 100 + 10 * hold + index;
+                HOLD = hold[2:0];
+                wait_cycles(3);
+                wait_listening();
+                to_phase(random_phase());
+                for (int count = 0; count < 12; count++) begin
+                    cmp_edge();
+                    #(spacings[index] * PERIOD);
+                end
+                wait_cycles((2 << hold) + 40);
+            end
+        end
+    endtask
+
+    task automatic hold_changes();
+        scenario = 200;
+        HOLD = 3'd7;
+        wait_listening();
+        to_phase(random_phase());
+        cmp_edge();
+        wait_cycles(60);
+        #(0.4 * PERIOD);
+        HOLD = 3'd0;
+        wait_cycles(40);
+
+        scenario = 201;
+        HOLD = 3'd0;
+        wait_listening();
+        to_phase(random_phase());
+        cmp_edge();
+        wait_cycles(4);
+        #(0.7 * PERIOD);
+        HOLD = 3'd7;
+        #(30.0 * PERIOD);
+        cmp_edge();
+        wait_cycles(100);
+        #(0.2 * PERIOD);
+        HOLD = 3'd2;
+        wait_cycles(320);
+
+        scenario = 202;
+        HOLD = 3'd5;
+        wait_listening();
+        to_phase(random_phase());
+        for (int count = 0; count < 10; count++) begin
+            cmp_edge();
+            #(20.0 * PERIOD);
+            HOLD = 3'(count % 8);
+        end
+        wait_cycles(300);
+    endtask
+
+    task automatic directed_resets();
+        scenario = 300;
+        for (int index = 0; index < 24; index++) begin
+            HOLD = 3'(index % 8);
+            wait_cycles(random_range(1, 60));
+            #(random_phase());
+            if (index % 3 == 0) cmp_edge();
+            #(random_phase());
+            pulse_reset(index % 2, real'(random_range(20, 3 * 30518)));
+        end
+        wait_cycles(60);
+    endtask
+
+    // One edge stepped by T/8 across a window edge. The first edge lands
+    // T/16 after a clock edge n and raises WUP at edge n+3, so its window
+    // ends at n+7 and a quiet hold of L periods ends at n+7+L.
+    task automatic step_after_rise(int hold, int first_offset, int step_count, int code);
+        for (int step = 0; step < step_count; step++) begin
+            scenario = code + step;
+            HOLD = hold[2:0];
+            wait_listening();
+            wait_cycles(2);
+            to_phase(SIXTEENTH);
+            cmp_edge();
+            #(first_offset * PERIOD + step * EIGHTH);
+            cmp_edge();
+        end
+        wait_listening();
+    endtask
+
+    task automatic step_after_restart(int hold, int code);
+        for (int step = 0; step < 32; step++) begin
+            scenario = code + step;
+            HOLD = hold[2:0];
+            wait_listening();
+            to_phase(SIXTEENTH);
+            cmp_edge();
+            #(8.0 * PERIOD);
+            cmp_edge();
+            #(2.0 * PERIOD + step * EIGHTH);
+            cmp_edge();
+        end
+        wait_listening();
+    endtask
+
+    task automatic step_at_arming(int code);
+        for (int step = 0; step < 32; step++) begin
+            scenario = code + step;
+            to_phase(SIXTEENTH);
+            last_wup_change = -1.0;
+            EN = 1'b0;
+            #(PERIOD / 2.0);
+            EN = 1'b1;
+            // release at the second edge after EN returns, capture opens 40 later
+            #(PERIOD / 2.0 - SIXTEENTH + 40.0 * PERIOD + SIXTEENTH + step * EIGHTH);
+            cmp_edge();
+            wait_cycles(20);
+        end
+        wait_listening();
+    endtask
+
+    task automatic stepped_edges();
+        int hold_values [2] = '{0, 7};
+        int limit;
+        for (int index = 0; index < 2; index++) begin
+            limit = 2 << hold_values[index];
+            step_after_rise(hold_values[index], 4 + limit, 32, 1000 + 1000 * index);
+            step_after_rise(hold_values[index], 5, 32, 1100 + 1000 * index);
+            step_after_rise(hold_values[index], 29 + limit, 32, 1200 + 1000 * index);
+            step_after_restart(index == 0 ? 1 : 7, 1300 + 1000 * index);
+        end
+        step_at_arming(3000);
+    endtask
+
+    task automatic both_bits();
+        scenario = 400;
+        HOLD = 3'd1;
+        wait_listening();
+        to_phase(random_phase());
+        CMP[1] = ~CMP[1];
+        wait_cycles(60);
+        to_phase(random_phase());
+        CMP[1] = ~CMP[1];
+        wait_cycles(60);
+        to_phase(random_phase());
+        CMP = ~CMP;
+        wait_cycles(60);
+    endtask
+
+    // RANDOM CASES
+    task automatic random_run(int actions);
+        int choice;
+        scenario = 500;
+        for (int index = 0; index < actions; index++) begin
+            choice = random_range(0, 99);
+            if (choice < 70) begin
+                if (random_range(0, 3) == 0) wait_cycles(random_range(1, 300));
+                else                         wait_cycles(random_range(0, 40));
+                #(random_phase());
+                case (random_range(0, 4))
+                    0:       CMP[0] = ~CMP[0];
+                    1:       CMP[1] = ~CMP[1];
+                    2:       CMP = ~CMP;
+                    default: cmp_edge();
+                endcase
+            end else if (choice < 90) begin
+                wait_cycles(random_range(0, 50));
+                #(random_phase());
+                HOLD = 3'(random_range(0, 7));
+            end else if (choice < 95) begin
+                // short CMP pulse, both edges inside one period
+                wait_cycles(random_range(0, 20));
+                #(random_phase() / 2.0);
+                cmp_edge();
+                #(random_range(10, 5000));
+                edge_count = edge_count - 1;
+                cmp_edge();
+            end else begin
+                wait_cycles(random_range(0, 100));
+                #(random_phase());
+                pulse_reset(random_range(0, 1), real'(random_range(20, 4 * 30518)));
+            end
+        end
+        wait_cycles(400);
+    endtask
+
+    // RESET FROM AN UNKNOWN STATE
+    task automatic reset_from_unknown();
+        logic [5:0] outputs;
+        // Reset before the first clock edge, so no register has left X yet.
+        #(0.3 * PERIOD);
+        EN = 1'b0;
+        #(1.5 * PERIOD);
+        EN = 1'b1;
+        wait_cycles(2);
+        for (int count = 0; count < 60; count++) begin
+            @(posedge CLK);
+            #2;
+            outputs = dut_outputs();
+            for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
+                    reset_unknowns = reset_unknowns + 1;
+                end
+            end
+        end
+    endtask
+
+    initial begin
+        reset_from_unknown();
+        checking = 1'b1;
+
+        edge_trains();
+        hold_changes();
+        directed_resets();
+        stepped_edges();
+        both_bits();
+        random_run(600);
+
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+endmodule

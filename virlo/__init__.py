@@ -1,0 +1,1 @@
+"""Virlo measurement, trim search and behavioural model."""

@@ -1,0 +1,69 @@
+"""Edge and tone measurements on sampled waveforms."""
+
+import math
+
+
+def edges(times, values, level):
+    """Return (time, direction) for every crossing of level, +1 rising, -1 falling."""
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            span = values[index] - values[index - 1]
+            share = (level - values[index - 1]) / span if span else 0.0
+            time = times[index - 1] + share * (times[index] - times[index - 1])
+            found.append((time, 1 if after >= 0 else -1))
+    return found
+
+
+def rises(found):
+    return [time for time, direction in found if direction > 0]
+
+
+def falls(found):
+    return [time for time, direction in found if direction < 0]
+
+
+def first_after(instants, start, stop=math.inf):
+    for time in instants:
+        if start <= time < stop:
+            return time
+    return None
+
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of a tone by least squares on sine, cosine, offset and slope."""
+    rows = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(rows) < 8:
+        raise ValueError("too few samples in the tone window")
+    omega = 2 * math.pi * frequency
+    basis = [lambda t: math.sin(omega * t), lambda t: math.cos(omega * t),
+             lambda t: 1.0, lambda t: t - start]
+    size = len(basis)
+    normal = [[0.0] * size for _ in range(size)]
+    right = [0.0] * size
+    for t, v in rows:
+        terms = [function(t) for function in basis]
+        for i in range(size):
+            right[i] += terms[i] * v
+            for j in range(size):
+                normal[i][j] += terms[i] * terms[j]
+    solution = _solve(normal, right)
+    return math.hypot(solution[0], solution[1])
+
+
+def _solve(matrix, vector):
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ValueError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for r in range(size):
+            if r != column:
+                factor = rows[r][column] / rows[column][column]
+                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
