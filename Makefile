@@ -32,10 +32,12 @@ build/rtl/virlo_ctrl_cosim.vvp: rtl/virlo_ctrl.sv rtl/virlo_ctrl_cosim.sv
 
 synth: build/synth/virlo_ctrl_cells.spice
 
-build/synth/virlo_ctrl_cells.spice: rtl/virlo_ctrl.sv flow/synth.ys flow/netlist_spice.py
+build/synth/virlo_ctrl.v: rtl/virlo_ctrl.sv flow/synth.tcl
 	@mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -s flow/synth.ys
-	$(PYTHON) flow/netlist_spice.py build/synth/virlo_ctrl_synth.v $@
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+build/synth/virlo_ctrl_cells.spice: build/synth/virlo_ctrl.v flow/netlist_spice.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/netlist_spice.py --verilog $< --output $@
 
 # BENCHES AT ONE CORNER
 chain trim noise idle startup gain trip stab: all
@@ -44,7 +46,7 @@ chain trim noise idle startup gain trip stab: all
 logic: rtl
 	$(PYTHON) benches/logic.py
 
-flow: synth
+flow:
 	$(PYTHON) benches/flow.py
 
 # NOT BUILT YET

@@ -19,10 +19,10 @@ def parse_figures(text, names=FIGURES):
     """Return {name: int} for lines 'name = N'; every name exactly once."""
     found = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(\w+)\s*=(.*)", line)
         if not match or match.group(1) not in names:
             continue
-        name, value = match.groups()
+        name, value = match.group(1), match.group(2).strip()
         if name in found:
             raise BenchError(f"{name} printed twice")
         if not re.fullmatch(r"\d+", value):
@@ -50,6 +50,8 @@ def main(work):
 
     # A bench that stops early prints no figures, so the parser catches it
     figures = parse_figures(output)
+    if figures["failures"]:
+        sys.stderr.write(output)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
 

@@ -47,10 +47,11 @@ carmed ARMED 0 50f
 .control
 set num_threads=1
 tran 1u 6m 0 5u
+* .control can't read .param values, so the ramp end (1 ms) and tone onset (3.5 ms) are repeated here
 meas tran armed_at when v(ARMED)={vdd/2} rise=1
 meas tran wup_at when v(WUP)={vdd/2} rise=1
-let armed_ms = (armed_at - {ramp}) * 1e3
-let latency_ms = (wup_at - {tone_at}) * 1e3
+let armed_ms = (armed_at - 1e-3) * 1e3
+let latency_ms = (wup_at - 3.5e-3) * 1e3
 echo "armed_ms = $&armed_ms"
 echo "latency_ms = $&latency_ms"
 .endc

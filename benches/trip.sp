@@ -2,6 +2,7 @@ Comparator trip point against trim code
 .include build/xschem/virlo_cmp.spice
 
 * SUPPLY AND BIAS
+* Bias units copy 25 nA each, as the bias block delivers them.
 vdd VDD 0 {vdd}
 vddc VDDC VDD 0
 ibp VBP 0 100n
@@ -11,90 +12,152 @@ xdbn VBN VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.5
 vcm VCM 0 {vdd/2}
 vhalf HALF 0 {vdd/2}
 
-* TRIM CODE
-* One code per 2 ms segment, counting up from 0, so the mismatch draw is shared by all codes.
-.param seg=2m edge=100n
-vt0 TRIM0 0 pulse(0 {vdd} {seg} {edge} {edge} {seg-edge} {2*seg})
-vt1 TRIM1 0 pulse(0 {vdd} {2*seg} {edge} {edge} {2*seg-edge} {4*seg})
-vt2 TRIM2 0 pulse(0 {vdd} {4*seg} {edge} {edge} {4*seg-edge} {8*seg})
-vt3 TRIM3 0 pulse(0 {vdd} {8*seg} {edge} {edge} {8*seg-edge} {16*seg})
+* RUN SELECTION
+* sweep=1 steps all codes with slow ramps, sweep=0 repeats code 5 with a fast
+* ramp across its measured trip point and a short time step for the edges.
+.param sweep=1 center=30m
 
-* INPUT RAMP
-* Each segment holds -10 mV, ramps to +100 mV and back. Each side is half the
-* differential ramp, behind an estimate of the AMP2 output resistance.
-.param vlo=-10m vhi=100m
-vdp SRCP VCM pwl(0 {vlo/2} 0.1m {vlo/2} 1.1m {vhi/2} 1.9m {vlo/2} 2m {vlo/2}) r=0
-vdn VCM SRCN pwl(0 {vlo/2} 0.1m {vlo/2} 1.1m {vhi/2} 1.9m {vlo/2} 2m {vlo/2}) r=0
+* TRIM CODE
+* One code per segment, counting up from 0, driven through kit inverters.
+.param seg=12.2m edge=100n
+.func drive(bit) {vdd*(1-sweep)*(1-bit)}
+vt0 TRIMB0 0 pulse({vdd*sweep+drive(1)} {drive(1)} {seg} {edge} {edge} {seg-edge} {2*seg})
+vt1 TRIMB1 0 pulse({vdd*sweep+drive(0)} {drive(0)} {2*seg} {edge} {edge} {2*seg-edge} {4*seg})
+vt2 TRIMB2 0 pulse({vdd*sweep+drive(1)} {drive(1)} {4*seg} {edge} {edge} {4*seg-edge} {8*seg})
+vt3 TRIMB3 0 pulse({vdd*sweep+drive(0)} {drive(0)} {8*seg} {edge} {edge} {8*seg-edge} {16*seg})
+xpt0 TRIM0 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt0 TRIM0 TRIMB0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt1 TRIM1 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt1 TRIM1 TRIMB1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt2 TRIM2 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt2 TRIM2 TRIMB2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt3 TRIM3 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt3 TRIM3 TRIMB3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* INPUT
+* Each segment holds, rises and falls back geometrically between vlo and vhi,
+* so every trip point sees the same relative slew and the comparator delay
+* adds the same fraction to each. Each side carries half the differential
+* signal behind an estimate of the AMP2 output resistance.
+.param vlo=4m vhi=120m hold=0.2m rise={(seg-hold)/2}
+.func ramp(i) {sweep*vlo*pow(vhi/vlo, i/12)/2}
+vdp SRCP FINEP pwl(0 {ramp(0)} {hold} {ramp(0)} {hold+rise/12} {ramp(1)} {hold+2*rise/12} {ramp(2)}
++ {hold+3*rise/12} {ramp(3)} {hold+4*rise/12} {ramp(4)} {hold+5*rise/12} {ramp(5)} {hold+6*rise/12} {ramp(6)}
++ {hold+7*rise/12} {ramp(7)} {hold+8*rise/12} {ramp(8)} {hold+9*rise/12} {ramp(9)} {hold+10*rise/12} {ramp(10)}
++ {hold+11*rise/12} {ramp(11)} {hold+rise} {ramp(12)} {hold+rise+rise/12} {ramp(11)} {hold+rise+2*rise/12} {ramp(10)}
++ {hold+rise+3*rise/12} {ramp(9)} {hold+rise+4*rise/12} {ramp(8)} {hold+rise+5*rise/12} {ramp(7)}
++ {hold+rise+6*rise/12} {ramp(6)} {hold+rise+7*rise/12} {ramp(5)} {hold+rise+8*rise/12} {ramp(4)}
++ {hold+rise+9*rise/12} {ramp(3)} {hold+rise+10*rise/12} {ramp(2)} {hold+rise+11*rise/12} {ramp(1)}
++ {seg} {ramp(0)}) r=0
+vdn FINEN SRCN pwl(0 {ramp(0)} {hold} {ramp(0)} {hold+rise/12} {ramp(1)} {hold+2*rise/12} {ramp(2)}
++ {hold+3*rise/12} {ramp(3)} {hold+4*rise/12} {ramp(4)} {hold+5*rise/12} {ramp(5)} {hold+6*rise/12} {ramp(6)}
++ {hold+7*rise/12} {ramp(7)} {hold+8*rise/12} {ramp(8)} {hold+9*rise/12} {ramp(9)} {hold+10*rise/12} {ramp(10)}
++ {hold+11*rise/12} {ramp(11)} {hold+rise} {ramp(12)} {hold+rise+rise/12} {ramp(11)} {hold+rise+2*rise/12} {ramp(10)}
++ {hold+rise+3*rise/12} {ramp(9)} {hold+rise+4*rise/12} {ramp(8)} {hold+rise+5*rise/12} {ramp(7)}
++ {hold+rise+6*rise/12} {ramp(6)} {hold+rise+7*rise/12} {ramp(5)} {hold+rise+8*rise/12} {ramp(4)}
++ {hold+rise+9*rise/12} {ramp(3)} {hold+rise+10*rise/12} {ramp(2)} {hold+rise+11*rise/12} {ramp(1)}
++ {seg} {ramp(0)}) r=0
+* The fine run starts 15 mV below the code 5 trip point, outside the hysteresis
+* at every corner, and crosses it up and down at 0.1 mV/us.
+.param flo={(1-sweep)*(center-15m)/2} fhi={(1-sweep)*(center+8m)/2}
+vfp FINEP VCM pwl(0 {flo} 20u {flo} 250u {fhi} 480u {flo})
+vfn VCM FINEN pwl(0 {flo} 20u {flo} 250u {fhi} 480u {flo})
 rsp SRCP INP 50k
 rsn SRCN INN 50k
 
 * COMPARATORS
-* The second instance has swapped inputs, as in the macro, and loads the ramp.
+* The second instance has swapped inputs, as in the macro, and loads the input.
+* Each output drives a minimum inverter, the capture flop's clock input, and wire.
 xcmp VDDC 0 INP INN TRIM3 TRIM2 TRIM1 TRIM0 OUT VBP VBN virlo_cmp
 xcmpn VDD 0 INN INP TRIM3 TRIM2 TRIM1 TRIM0 OUTN VBP VBN virlo_cmp
-cout OUT 0 5f
-coutn OUTN 0 5f
+xpl OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnl OUTB OUT 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpln OUTNB OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnln OUTNB OUTN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cout OUT 0 3f
+coutn OUTN 0 3f
 
 .control
 set num_threads=1
 save v(INP) v(INN) v(OUT) v(HALF) v(VDD) i(vddc)
-tran 1u 32m 0 2u
+tran 2u 195.2m 0 5u
 
 let vd = v(INP) - v(INN)
 let vddv = v(VDD)[0]
-let lo = 0.1*vddv
-let hi = 0.9*vddv
-let seglen = 2m
+let seglen = 12.2m
 let trip = vector(16)
+let ok = 1
+
+* TRIP POINT OF EACH CODE
 let k = 0
 while k < 16
   let t0 = k*seglen
   let t1 = (k+1)*seglen
-  let tripk = 0
+  let tripk = -1
   meas tran tripk find vd when v(OUT)=v(HALF) rise=1 from=$&t0 to=$&t1
   let trip[k] = 1000*tripk
-  let k = k + 1
-end
-
-* trip_mv_c0 .. trip_mv_c15
-let k = 0
-while k < 16
+  if tripk le 0
+    let ok = 0
+  end
   let val = trip[k]
   echo "trip_mv_c$&k = $&val"
   let k = k + 1
 end
 
-let span_db = 20*log10(trip[15]/trip[0])
-let step = vector(15)
-let k = 0
-while k < 15
-  let step[k] = 20*log10(trip[k+1]/trip[k])
-  let k = k + 1
+* SPAN AND STEPS
+* A missing trip point prints 99 dB for the largest step, so the run fails.
+let span_db = 0
+let max_step_db = 99
+let min_step_db = 0
+if ok
+  let step = vector(15)
+  let k = 0
+  while k < 15
+    let step[k] = 20*log10(trip[k+1]/trip[k])
+    let k = k + 1
+  end
+  let span_db = 20*log10(trip[15]/trip[0])
+  let max_step_db = maximum(step)
+  let min_step_db = minimum(step)
 end
-let max_step_db = maximum(step)
-let min_step_db = minimum(step)
 echo "span_db = $&span_db"
 echo "max_step_db = $&max_step_db"
 echo "min_step_db = $&min_step_db"
 
-* hysteresis and edges at code 5
-let trip_fall = 0
-meas tran trip_fall find vd when v(OUT)=v(HALF) fall=1 from=10m to=12m
-let hysteresis_mv = trip[5] - 1000*trip_fall
+* HYSTERESIS AT CODE 5
+let trip_fall = -1
+meas tran trip_fall find vd when v(OUT)=v(HALF) fall=1 from=61m to=73.2m
+let hysteresis_mv = -1
+if trip_fall gt 0
+  let hysteresis_mv = trip[5] - 1000*trip_fall
+end
 echo "hysteresis_mv = $&hysteresis_mv"
-let edge_rise = 0
-let edge_fall = 0
-meas tran edge_rise trig v(OUT) val=$&lo rise=1 targ v(OUT) val=$&hi rise=1 from=10m to=12m
-meas tran edge_fall trig v(OUT) val=$&hi fall=1 targ v(OUT) val=$&lo fall=1 from=10m to=12m
+
+* SUPPLY CURRENT AT CODE 5
+* Averaged over the hold before the ramp, output low.
+let icmp = 0
+meas tran icmp avg i(vddc) from=61.05m to=61.19m
+let cmp_current_na = -1e9*icmp
+echo "cmp_current_na = $&cmp_current_na"
+
+* EDGES AT CODE 5
+let center = trip[5]/1000
+let lo = 0.1*vddv
+let hi = 0.9*vddv
+set lo = $&lo
+set hi = $&hi
+alterparam sweep=0
+alterparam center=$&center
+reset
+save v(OUT)
+tran 2n 480u 0 10n
+let edge_rise = -1
+let edge_fall = -1
+meas tran edge_rise trig v(OUT) val=$lo rise=1 targ v(OUT) val=$hi rise=1
+meas tran edge_fall trig v(OUT) val=$hi fall=1 targ v(OUT) val=$lo fall=1
 let edge_rise_ns = 1e9*edge_rise
 let edge_fall_ns = 1e9*edge_fall
 echo "edge_rise_ns = $&edge_rise_ns"
 echo "edge_fall_ns = $&edge_fall_ns"
-
-* supply current at code 5, output low, before the ramp
-let icmp = 0
-meas tran icmp avg i(vddc) from=10.02m to=10.09m
-let cmp_current_na = -1e9*icmp
-echo "cmp_current_na = $&cmp_current_na"
 .endc
 .end

@@ -50,16 +50,25 @@ module virlo_ctrl (
     end
 
     // HOLD SYNCHRONISER
+    // The bits can resolve one period apart, so a change from 4 to 3 can pass
+    // through 0 and end a wake early. A value is taken only once two
+    // successive synchronised samples agree.
     logic [2:0] hold_meta;
     logic [2:0] hold_sync;
+    logic [2:0] hold_last;
+    logic [2:0] hold_value;
 
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            hold_meta <= '0;
-            hold_sync <= '0;
+            hold_meta  <= '0;
+            hold_sync  <= '0;
+            hold_last  <= '0;
+            hold_value <= '0;
         end else begin
             hold_meta <= HOLD;
             hold_sync <= hold_meta;
+            hold_last <= hold_sync;
+            if (hold_sync == hold_last) hold_value <= hold_last;
         end
     end
 
@@ -69,7 +78,7 @@ module virlo_ctrl (
     logic       capture_clear;
     logic [1:0] rise_hit;
     logic [1:0] fall_hit;
-    logic       hit;
+    wire        hit;
 
     for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : g_capture
         always_ff @(posedge CMP[bit_index] or posedge capture_clear) begin
@@ -90,7 +99,8 @@ module virlo_ctrl (
     logic edge_seen;
 
     // CONTROL STATE
-    state_t     state;
+    (* fsm_encoding = "none" *)
+    state_t     state;     // binary, so a netlist state can be set by name
     logic [5:0] phase;     // periods since the last state change
     logic [8:0] silence;   // periods since the last edge seen while awake
     logic [8:0] hold_limit;
@@ -100,7 +110,7 @@ module virlo_ctrl (
     logic [8:0] silence_next;
     logic       capture_open_next;
 
-    assign hold_limit = 9'd2 << hold_sync;
+    assign hold_limit = 9'd2 << hold_value;
 
     always_comb begin
         state_next   = state;

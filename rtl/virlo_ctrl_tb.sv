@@ -63,8 +63,10 @@ module virlo_ctrl_tb;
     bit  window_open = 0;
     bit  edge_event = 0;
     bit  reset_event = 0;
-    int  hold_late = 0;        // HOLD as the controller sees it
-    int  hold_early = 0;
+    int  hold_first = 0;       // the controller's HOLD pipeline
+    int  hold_second = 0;
+    int  hold_third = 0;
+    int  hold_taken = 0;
     logic [5:0] expected;
 
     always @(CMP) edge_event = 1'b1;
@@ -109,8 +111,10 @@ module virlo_ctrl_tb;
             model_armed = 1'b0;
             window_open = 1'b0;
             due         = -1;
-            hold_early  = 0;
-            hold_late   = 0;
+            hold_first  = 0;
+            hold_second = 0;
+            hold_third  = 0;
+            hold_taken  = 0;
             return;
         end
 
@@ -130,7 +134,7 @@ module virlo_ctrl_tb;
         edge_event = 1'b0;
         seen = (due == cycle);
         if (seen) due = -1;
-        limit = 2 << hold_late;
+        limit = 2 << hold_taken;
 
         case (mode)
             MODE_START: begin
@@ -170,14 +174,18 @@ module virlo_ctrl_tb;
             default: ;
         endcase
 
-        hold_late  = hold_early;
-        hold_early = HOLD;
+        if (hold_second == hold_third) hold_taken = hold_third;
+        hold_third  = hold_second;
+        hold_second = hold_first;
+        hold_first  = HOLD;
 
         window_open = (mode == MODE_LISTEN || mode == MODE_AWAKE) && !seen;
         if (!window_open) due = -1;
     endtask
 
     // COMPARISON
+    int scenario = 0;
+
     function automatic logic [5:0] dut_outputs();
         return {WUP, ARMED, NORMAL, SETTLE_SF, SETTLE_OA, SETTLE_AMP2};
     endfunction
@@ -190,13 +198,26 @@ module virlo_ctrl_tb;
             failures = failures + 1;
             if (reports < MAX_REPORTS) begin
                 reports = reports + 1;
-                $display("mismatch at %0t ns (case %0d, cycle %0d, mode %0d): got %b, want %b",
+                $display("mismatch at %0t (case %0d, cycle %0d, mode %0d): got %b, want %b",
                          $time, where, cycle, mode, seen_outputs, wanted);
             end
         end
     endtask
 
-    int scenario = 0;
+    task automatic expect_that(input bit condition, input string what);
+        checks = checks + 1;
+        if (!condition) begin
+            failures = failures + 1;
+            if (reports < MAX_REPORTS) begin
+                reports = reports + 1;
+                $display("failed at %0t (case %0d): %s", $time, scenario, what);
+            end
+        end
+    endtask
+
+    int wup_rises = 0;
+
+    always @(posedge WUP) if (checking) wup_rises = wup_rises + 1;
 
     always @(posedge CLK) begin
         model_step();
@@ -213,7 +234,7 @@ module virlo_ctrl_tb;
             failures = failures + 1;
             if (reports < MAX_REPORTS) begin
                 reports = reports + 1;
-                $display("WUP %s of %0.2f periods at %0t ns (case %0d)", WUP ? "gap" : "pulse",
+                $display("WUP %s of %0.2f periods at %0t (case %0d)", WUP ? "gap" : "pulse",
                          ($realtime - last_wup_change) / PERIOD, $time, scenario);
             end
         end
@@ -258,13 +279,6 @@ module virlo_ctrl_tb;
         BIAS_OK = 1'b1;
     endtask
 
-    // Reset, then wait until capture opens.
-    task automatic rearm(bit by_bias);
-        to_phase(SIXTEENTH);
-        pulse_reset(by_bias, PERIOD);
-        wait_cycles(44);
-    endtask
-
     task automatic wait_listening();
         @(posedge CLK);
         while (mode != MODE_LISTEN) @(posedge CLK);
@@ -274,20 +288,50 @@ module virlo_ctrl_tb;
     // DIRECTED CASES
     task automatic edge_trains();
         int spacings [3] = '{13, 20, 33};
+        int rises;
         for (int hold = 0; hold < 8; hold++) begin
             for (int index = 0; index < 3; index++) begin
                 scenario = 100 + 10 * hold + index;
                 HOLD = hold[2:0];
                 wait_cycles(3);
                 wait_listening();
+                rises = wup_rises;
                 to_phase(random_phase());
                 for (int count = 0; count < 12; count++) begin
                     cmp_edge();
                     #(spacings[index] * PERIOD);
                 end
                 wait_cycles((2 << hold) + 40);
+
+                // A hold at least as long as the spacing bridges every gap
+                if ((2 << hold) >= spacings[index])
+                    expect_that(wup_rises - rises == 1, "one wake for the whole train");
+                expect_that(WUP === 1'b0, "WUP low after the train");
             end
         end
+    endtask
+
+    // Burst at HOLD 5, then HOLD stepped to 0 one period after its last edge.
+    task automatic burst_then_shortest_hold();
+        int rises;
+        realtime change;
+        scenario = 150;
+        HOLD = 3'd5;
+        wait_listening();
+        rises = wup_rises;
+        to_phase(random_phase());
+        for (int count = 0; count < 8; count++) begin
+            cmp_edge();
+            #(((count % 2) ? 20.0 : 13.0) * PERIOD);
+        end
+        cmp_edge();
+        #(PERIOD);
+        HOLD = 3'd0;
+        change = $realtime;
+        wait(WUP === 1'b0);
+        expect_that($realtime - change < 10.0 * PERIOD, "WUP falls within 10 periods of the HOLD step");
+        wait_cycles(100);
+        expect_that(wup_rises - rises == 1, "one wake for the burst");
     endtask
 
     task automatic hold_changes();
@@ -395,11 +439,85 @@ module virlo_ctrl_tb;
         for (int index = 0; index < 2; index++) begin
             limit = 2 << hold_values[index];
             step_after_rise(hold_values[index], 4 + limit, 32, 1000 + 1000 * index);
+            step_after_rise(hold_values[index], 1, 32, 1400 + 1000 * index);
             step_after_rise(hold_values[index], 5, 32, 1100 + 1000 * index);
             step_after_rise(hold_values[index], 29 + limit, 32, 1200 + 1000 * index);
-            step_after_restart(index == 0 ? 1 : 7, 1300 + 1000 * index);
+            step_after_restart(hold_values[index], 1300 + 1000 * index);
         end
+        step_after_restart(1, 3100);
         step_at_arming(3000);
+    endtask
+
+    // The capture flops and the first synchroniser stage are made unknown over
+    // the clock edge that raises WUP and over the one that ends the count. An
+    // X that reaches the state or an output means the decision reads a stage
+    // that can be metastable at that edge.
+    task automatic unknown_in_flight(int hold, int code);
+        int limit;
+        limit = 2 << hold;
+        scenario = code;
+        HOLD = hold[2:0];
+        wait_listening();
+        to_phase(SIXTEENTH);
+        cmp_edge();
+
+        wait_cycles(2);
+        #(SIXTEENTH);
+        force dut.hit = 1'bx;
+        force dut.edge_meta = 1'bx;
+        @(posedge CLK);
+        #(SIXTEENTH);
+        release dut.hit;
+        release dut.edge_meta;
+        expect_that(WUP === 1'b1 && dut.state !== 3'bx, "WUP rises with the first stage unknown");
+
+        wait_cycles(3 + limit);
+        #(SIXTEENTH);
+        force dut.hit = 1'bx;
+        force dut.edge_meta = 1'bx;
+        @(posedge CLK);
+        #(SIXTEENTH);
+        release dut.hit;
+        release dut.edge_meta;
+        expect_that(WUP === 1'b0 && dut.state !== 3'bx, "WUP falls with an edge unknown in flight");
+        wait_listening();
+    endtask
+
+    // HOLD bits moved on either side of one clock edge, so the synchroniser
+    // holds a mixed value for a period. WUP must stay high for the shorter of
+    // the two holds.
+    task automatic skewed_hold(int from_hold, int to_hold, logic [2:0] first_bits, int code);
+        logic [2:0] target;
+        int shorter;
+        target = to_hold[2:0];
+        shorter = 2 << ((from_hold < to_hold) ? from_hold : to_hold);
+        scenario = code;
+        HOLD = from_hold[2:0];
+        wait_listening();
+        to_phase(SIXTEENTH);
+        cmp_edge();
+
+        wait_cycles(9);
+        #(PERIOD - PERIOD / 32.0);
+        HOLD = (HOLD & ~first_bits) | (target & first_bits);
+        #(PERIOD / 16.0);
+        HOLD = target;
+
+        wait_cycles(shorter - 4);
+        #2;
+        expect_that(WUP === 1'b1, "no early fall on a mixed HOLD value");
+        wait_listening();
+    endtask
+
+    task automatic metastable_cases();
+        unknown_in_flight(0, 700);
+        unknown_in_flight(7, 701);
+        skewed_hold(4, 3, 3'b100, 710);
+        skewed_hold(4, 3, 3'b011, 711);
+        skewed_hold(3, 4, 3'b100, 712);
+        skewed_hold(3, 4, 3'b011, 713);
+        skewed_hold(6, 5, 3'b001, 714);
+        skewed_hold(6, 5, 3'b010, 715);
     endtask
 
     task automatic both_bits();
@@ -454,35 +572,89 @@ module virlo_ctrl_tb;
         wait_cycles(400);
     endtask
 
-    // RESET FROM AN UNKNOWN STATE
-    task automatic reset_from_unknown();
+    // RESET AT POWER-UP
+    function automatic int unknown_outputs();
         logic [5:0] outputs;
-        // Reset before the first clock edge, so no register has left X yet.
+        int count;
+        outputs = dut_outputs();
+        count = 0;
+        for (int bit_index = 0; bit_index < 6; bit_index++) begin
+            if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) count = count + 1;
+        end
+        return count;
+    endfunction
+
+    // EN is high from the start, as on a supply ramp under a running
+    // microcontroller, so only BIAS_OK resets the controller. It clocks in an
+    // unknown state until BIAS_OK falls.
+    task automatic reset_from_unknown();
+        int edges;
+        wait_cycles(3);
         #(0.3 * PERIOD);
-        EN = 1'b0;
+        BIAS_OK = 1'b0;
+        checking = 1'b1;
+        #1;
+        reset_unknowns = reset_unknowns + unknown_outputs();
+        compare(6'b000111, scenario);
         #(1.5 * PERIOD);
-        EN = 1'b1;
-        wait_cycles(2);
-        for (int count = 0; count < 60; count++) begin
+        BIAS_OK = 1'b1;
+
+        edges = 0;
+        while (ARMED !== 1'b1 && edges < 60) begin
             @(posedge CLK);
             #2;
-            outputs = dut_outputs();
-            for (int bit_index = 0; bit_index < 6; bit_index++) begin
-                if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
-                    reset_unknowns = reset_unknowns + 1;
-                end
-            end
+            edges = edges + 1;
+            reset_unknowns = reset_unknowns + unknown_outputs();
+        end
+        expect_that(edges == 42, "ARMED 40 periods after the reset is released");
+        for (int count = 0; count < 20; count++) begin
+            @(posedge CLK);
+            #2;
+            reset_unknowns = reset_unknowns + unknown_outputs();
         end
     endtask
 
-    initial begin
-        reset_from_unknown();
+    // The state a ramp can leave behind (ARMED, WUP and a silence count near
+    // its end) is set by force and release, then cleared by BIAS_OK alone.
+    task automatic reset_from_state(int code);
+        scenario = code;
+        checking = 1'b0;
+        to_phase(SIXTEENTH);
+        force dut.state = dut.AWAKE;
+        force dut.silence = 9'd250;
+        force dut.armed = 1'b1;
+        force dut.wake = 1'b1;
+        force dut.capture_clear = 1'b0;
+        #1;
+        release dut.state;
+        release dut.silence;
+        release dut.armed;
+        release dut.wake;
+        release dut.capture_clear;
+        expect_that(WUP === 1'b1 && ARMED === 1'b1, "state set before the reset");
+
+        #(PERIOD / 4.0);
+        last_wup_change = -1.0;
+        BIAS_OK = 1'b0;
         checking = 1'b1;
+        #1;
+        compare(6'b000111, scenario);
+        #(2.0 * PERIOD);
+        BIAS_OK = 1'b1;
+        wait_listening();
+    endtask
+
+    initial begin
+        $timeformat(-6, 3, " us", 0);
+        reset_from_unknown();
+        reset_from_state(60);
 
         edge_trains();
+        burst_then_shortest_hold();
         hold_changes();
         directed_resets();
         stepped_edges();
+        metastable_cases();
         both_bits();
         random_run(600);
 

@@ -8,7 +8,7 @@ xbias VDD VSS IBIAS EN SETTLE_SF SETTLE_OA SETTLE_AMP2 NORMAL VBP VBN VCM VB_SF 
 + SW_SF SW_SFB SW_OA SW_OAB SW_AMP2 SW_AMP2B NP NPB virlo_bias
 
 * SIGNAL PATH
-xsf VDD VSS MEMS SFOUT VBP VBN VB_SF SW_SF NP NPB virlo_sf
+xsf VDD VSS MEMS SFOUT VBP VBN VB_SF SW_SF NP NPB SW_SFB virlo_sf
 * The OA reference side is AC-coupled to VSS, because VCM comes from a nanoamp
 * diode string whose noise would reach the input unfiltered.
 xoa VDD VSS SFOUT VSS OAP OAN VBP VBN VCM SW_OA SW_OAB virlo_oa

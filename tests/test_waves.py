@@ -53,3 +53,27 @@ def test_tone_amplitude_on_a_drifting_offset(peak):
 def test_tone_amplitude_needs_samples():
     with pytest.raises(ValueError):
         waves.tone_amplitude([0.0, 1.0], [0.0, 1.0], 1e3, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("jump", [-8e-3, 8e-3])
+def test_tone_amplitude_across_a_mode_step(jump):
+    step = 3e-6
+    times = [i * step for i in range(1300)]
+    values = [0.55 + (jump if t >= 1.7e-3 else 0.0) + 300e-6 * math.sin(2 * math.pi * 1e3 * t)
+              for t in times]
+    assert waves.tone_amplitude(times, values, 1e3, 0.5e-3, 3.8e-3, steps=[1.7e-3]) == \
+        pytest.approx(300e-6, rel=2e-2)
+    unaware = waves.tone_amplitude(times, values, 1e3, 0.5e-3, 3.8e-3)
+    assert abs(unaware - 300e-6) > 30e-6
+
+
+def test_tone_amplitude_ignores_uneven_time_steps():
+    times = [i * 1e-6 for i in range(2000)] + [2e-3 + i * 20e-6 for i in range(1, 101)]
+    values = [0.3 + 1e-3 * math.sin(2 * math.pi * 1e3 * t) for t in times]
+    assert waves.tone_amplitude(times, values, 1e3, 0.2e-3, 3.9e-3) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_tone_amplitude_window_outside_the_data():
+    times = [i * 1e-6 for i in range(100)]
+    with pytest.raises(ValueError):
+        waves.tone_amplitude(times, [0.0] * 100, 1e3, 0.0, 1e-3)

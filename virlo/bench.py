@@ -157,13 +157,16 @@ def events(data, vdd):
 # TESTER TRIAL
 TRIAL_TONE_AT = 1.6e-3
 TRIAL_WINDOW = 2.0e-3
+TONE_FIT_FROM = 0.25e-3
+TONE_FIT_LENGTH = 1.0e-3
 
 
 def trial(setup, name, temp, vdd, code, peak_source, hold=5):
     """Enable in silence, wait for ARMED, play the tone for 2 ms, read WUP.
 
-    Returns (woke, tone peak at the MEMS node). A WUP before the tone or a late ARMED
-    makes the trial void, which stops the bench.
+    Returns (woke, tone peak at the MEMS node). The peak is None where WUP fell too soon
+    to fit the tone. A WUP before the tone or a late ARMED makes the trial void, which
+    stops the bench.
     """
     start, stop = TRIAL_TONE_AT, TRIAL_TONE_AT + TRIAL_WINDOW
     data = simulate(setup, name, temp, vdd, code, [(0.0, hold)], [(start, stop, peak_source)], stop)
@@ -176,9 +179,18 @@ def trial(setup, name, temp, vdd, code, peak_source, hold=5):
     if early:
         raise SpiceError(f"{name}: WUP rose in silence at {early[0] * 1e3:.3f} ms")
     woke = any(start <= time <= stop for time in wakes)
-    peak = waves.tone_amplitude(data["time"], data["mems"], TONE_HZ, start + 0.25e-3, stop)
+
+    # The follower's mode change at WUP moves MEMS by a few millivolts, so each rise
+    # gets a step term. A fall closes the MEMS switch, which ends the window.
+    fall = waves.first_after(waves.falls(found["wup"]), start)
+    window_end = stop if fall is None else fall
+    peak = None
+    if window_end - start >= TONE_FIT_FROM + TONE_FIT_LENGTH:
+        peak = waves.tone_amplitude(data["time"], data["mems"], TONE_HZ, start + TONE_FIT_FROM,
+                                    window_end, steps=wakes)
+    shown = "none" if peak is None else f"{peak * 1e6:.2f} uV"
     setup.note(f"{name}: T={temp:g} C VDD={vdd:g} V code={code} source={peak_source * 1e6:.2f} uV "
-               f"mems={peak * 1e6:.2f} uV woke={int(woke)} armed={armed[0] * 1e3:.3f} ms")
+               f"mems={shown} woke={int(woke)} armed={armed[0] * 1e3:.3f} ms")
     return woke, peak
 
 
@@ -194,8 +206,9 @@ class Tester:
         self.count += 1
         source = peak_mems / self.ratio
         woke, measured = trial(self.setup, f"{self.label}{self.count}", self.temp, self.vdd, code, source)
-        self.ratio = measured / source
-        self.measured[peak_mems] = measured
+        if measured is not None:
+            self.ratio = measured / source
+            self.measured[peak_mems] = measured
         return woke
 
     def threshold(self, code, low=100e-6, high=631e-6, steps=5):

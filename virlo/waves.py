@@ -33,18 +33,45 @@ def first_after(instants, start, stop=math.inf):
     return None
 
 
-def tone_amplitude(times, values, frequency, start, stop):
-    """Peak amplitude of a tone by least squares on sine, cosine, offset and slope."""
-    rows = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
-    if len(rows) < 8:
+def resample(times, values, start, stop, step):
+    """Linear interpolation onto a uniform grid, so that dense time steps carry no extra weight."""
+    grid, found = [], []
+    index = 1
+    t = start
+    while t <= stop:
+        while index < len(times) - 1 and times[index] < t:
+            index += 1
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = values[index - 1], values[index]
+        share = (t - t0) / (t1 - t0) if t1 > t0 else 0.0
+        grid.append(t)
+        found.append(v0 + share * (v1 - v0))
+        t += step
+    return grid, found
+
+
+def tone_amplitude(times, values, frequency, start, stop, steps=(), sample=2e-6):
+    """Peak amplitude of a tone by least squares on sine, cosine, offset, slope and steps.
+
+    steps are instants where the node may jump (a mode change of the follower moves
+    the MEMS node through its gate capacitance); each gets a step term of its own.
+    """
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    inside = [t for t in times if start <= t <= stop]
+    if len(inside) < 8 or not times[0] <= start < stop <= times[-1]:
         raise ValueError("too few samples in the tone window")
+    grid, samples = resample(times, values, start, stop, sample)
     omega = 2 * math.pi * frequency
     basis = [lambda t: math.sin(omega * t), lambda t: math.cos(omega * t),
              lambda t: 1.0, lambda t: t - start]
+    for instant in steps:
+        if start < instant < stop:
+            basis.append(lambda t, instant=instant: 1.0 if t >= instant else 0.0)
     size = len(basis)
     normal = [[0.0] * size for _ in range(size)]
     right = [0.0] * size
-    for t, v in rows:
+    for t, v in zip(grid, samples):
         terms = [function(t) for function in basis]
         for i in range(size):
             right[i] += terms[i] * v

@@ -227,3 +227,29 @@ C {capa.sym} 1000 1060 0 0 {name=Cw_OUTN m=1 value=5f footprint=1206 device="cer
 C {lab_pin.sym} 1000 1030 0 1 {name=p138 lab=OUTN}
 C {lab_pin.sym} 1000 1090 0 1 {name=p139 lab=VSS}
 T {wire-load estimate} 1070 1040 0 0 0.2 0.2 {}
+T {START-UP AID} -400 1160 0 0 0.2 0.2 {}
+T {With outputs and inputs at VSS the pair and both stages are off and stay off. A weak pull on X1 and X2 during every settle window turns the second stage on.} -400 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKA L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1270 0 1 {name=s1 lab=X1}
+C {lab_pin.sym} -20 1300 0 0 {name=s2 lab=SW_AMP2}
+C {lab_pin.sym} 20 1330 0 1 {name=s3 lab=KA}
+C {lab_pin.sym} 20 1300 0 1 {name=s4 lab=VSS}
+T {minimum switch, closed with the settle switches} -60 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1300 0 0 {name=MKB L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 440 1270 0 1 {name=s5 lab=X2}
+C {lab_pin.sym} 400 1300 0 0 {name=s6 lab=SW_AMP2}
+C {lab_pin.sym} 440 1330 0 1 {name=s7 lab=KB}
+C {lab_pin.sym} 440 1300 0 1 {name=s8 lab=VSS}
+T {matches MKA} 360 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=MKSA L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 860 1270 0 1 {name=s9 lab=KA}
+C {lab_pin.sym} 820 1300 0 0 {name=s10 lab=VBN}
+C {lab_pin.sym} 860 1330 0 1 {name=s11 lab=VSS}
+C {lab_pin.sym} 860 1300 0 1 {name=s12 lab=VSS}
+T {about 5 nA, a fifth of a bias unit; the CMFB absorbs it} 780 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MKSB L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1270 0 1 {name=s13 lab=KB}
+C {lab_pin.sym} 1240 1300 0 0 {name=s14 lab=VBN}
+C {lab_pin.sym} 1280 1330 0 1 {name=s15 lab=VSS}
+C {lab_pin.sym} 1280 1300 0 1 {name=s16 lab=VSS}
+T {matches MKSA; their mismatch leaves under 1 mV at the output} 1200 1350 0 0 0.2 0.2 {}

@@ -27,30 +27,30 @@ C {lab_pin.sym} 600 0 0 0 {name=l6 lab=VCMFB}
 C {lab_pin.sym} 640 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 640 0 0 1 {name=l8 lab=VSS}
 T {CMFB foot, short L keeps its gate pole well above the loop UGF} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MPA L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MPA L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=OUTN}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=GA}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=VTOP}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=VTOP}
-T {inverter PMOS, weak inversion, long L for gain} 980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MNA L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {inverter PMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MNA L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -30 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 lab=GA}
 C {lab_pin.sym} 1480 30 0 1 {name=l15 lab=VFOOT}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 lab=VSS}
-T {inverter NMOS, weak inversion, long L for gain} 1400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 0 0 0 {name=MPB L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {inverter NMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 1400 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 0 0 0 {name=MPB L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 30 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 1860 0 0 0 {name=l18 lab=GB}
 C {lab_pin.sym} 1900 -30 0 1 {name=l19 lab=VTOP}
 C {lab_pin.sym} 1900 0 0 1 {name=l20 lab=VTOP}
-T {inverter PMOS, weak inversion, long L for gain} 1820 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MNB L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {inverter PMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 1820 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MNB L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=GB}
 C {lab_pin.sym} 2320 30 0 1 {name=l23 lab=VFOOT}
 C {lab_pin.sym} 2320 0 0 1 {name=l24 lab=VSS}
-T {inverter NMOS, weak inversion, long L for gain} 2240 50 0 0 0.2 0.2 {}
+T {inverter NMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 2240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 260 0 0 {name=CA W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 230 0 1 {name=l25 lab=IN}
 C {lab_pin.sym} 200 290 0 1 {name=l26 lab=GA}

@@ -14,6 +14,7 @@ C {ipin.sym} -300 240 0 0 {name=p7 lab=VB_SF}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=SW_SF}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=NP}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=NPB}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=SW_SFB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MF L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=MEMS}
@@ -90,12 +91,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=CF W=22 L=22 MF=1 model=cap_
 C {lab_pin.sym} 200 490 0 1 {name=l49 lab=VREF_F}
 C {lab_pin.sym} 200 550 0 1 {name=l50 lab=VDD}
 T {filter cap to VDD, 1 pF} 140 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=MSF L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 490 0 1 {name=l51 lab=VREF_F}
-C {lab_pin.sym} 600 520 0 0 {name=l52 lab=SW_SF}
-C {lab_pin.sym} 640 550 0 1 {name=l53 lab=VREF}
-C {lab_pin.sym} 640 520 0 1 {name=l54 lab=VSS}
-T {minimum switch, shorts the filter during settle} 560 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 520 0 0 {name=MSF L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 640 550 0 1 {name=l51 lab=VREF_F}
+C {lab_pin.sym} 600 520 0 0 {name=l52 lab=SW_SFB}
+C {lab_pin.sym} 640 490 0 1 {name=l53 lab=VREF}
+C {lab_pin.sym} 640 520 0 1 {name=l54 lab=VREF}
+T {shorts the filter during settle, PMOS in the VREF well so that no junction leaks off VREF_F and the source current holds still} 560 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 520 0 0 {name=MNP L=2 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 550 0 1 {name=l55 lab=SFOUT}
 C {lab_pin.sym} 1020 520 0 0 {name=l56 lab=VNP}
@@ -114,24 +115,24 @@ C {lab_pin.sym} 1860 520 0 0 {name=l64 lab=NP}
 C {lab_pin.sym} 1900 490 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1900 520 0 1 {name=l66 lab=VDD}
 T {minimum switch, parks VNP at VDD when asleep} 1820 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 520 0 0 {name=MRB1 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 520 0 0 {name=MRB1 L=2 W=0.5 nf=1 ad=0.0725 as=0.145 pd=0.79 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 550 0 1 {name=l67 lab=MEMS}
 C {lab_pin.sym} 2280 520 0 0 {name=l68 lab=MEMS}
 C {lab_pin.sym} 2320 490 0 1 {name=l69 lab=VB_SF}
 C {lab_pin.sym} 2320 520 0 1 {name=l70 lab=VB_SF}
-T {pseudo-resistor half, long L keeps the corner under 0.5 Hz at ff 70 C} 2240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MRB2 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {pseudo-resistor half, PMOS diode in the VB_SF well} 2240 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MRB2 L=2 W=0.5 nf=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 810 0 1 {name=l71 lab=VB_SF}
 C {lab_pin.sym} 180 780 0 0 {name=l72 lab=VB_SF}
 C {lab_pin.sym} 220 750 0 1 {name=l73 lab=MEMS}
 C {lab_pin.sym} 220 780 0 1 {name=l74 lab=VB_SF}
-T {pseudo-resistor half, antiparallel to MRB1} 140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=MSW L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 750 0 1 {name=l75 lab=MEMS}
-C {lab_pin.sym} 600 780 0 0 {name=l76 lab=SW_SF}
-C {lab_pin.sym} 640 810 0 1 {name=l77 lab=VB_SF}
-C {lab_pin.sym} 640 780 0 1 {name=l78 lab=VSS}
-T {minimum switch, low charge injection on MEMS} 560 830 0 0 0.2 0.2 {}
+T {pseudo-resistor half, antiparallel to MRB1, shares its MEMS diffusion, which sets the MEMS-node corner} 140 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 780 0 0 {name=MSW L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 640 810 0 1 {name=l75 lab=MEMS}
+C {lab_pin.sym} 600 780 0 0 {name=l76 lab=SW_SFB}
+C {lab_pin.sym} 640 750 0 1 {name=l77 lab=VB_SF}
+C {lab_pin.sym} 640 780 0 1 {name=l78 lab=VB_SF}
+T {PMOS in the VB_SF well, so its junction on MEMS sits at zero bias and leaks nothing; an NMOS here pulled MEMS 180 mV below VB_SF} 560 830 0 0 0.2 0.2 {}
 C {capa.sym} 1040 780 0 0 {name=Cw_MEMS m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1040 750 0 1 {name=l79 lab=MEMS}
 C {lab_pin.sym} 1040 810 0 1 {name=l80 lab=VSS}
