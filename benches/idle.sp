@@ -48,6 +48,8 @@ carmed ARMED 0 50f
 * POWER-UP STATE
 * The flops are started awake and armed with the silence count one period
 * from its end, so a missing power-on reset shows as an early ARMED or a WUP.
+* The operating point at VDD = 0 holds these nodes, because a start with uic
+* stopped at 44 ns with a time step too small on TRIM3.
 .ic v(ARMED)=1.8 v(WUP)=1.8 v(xdut.NORMAL)=1.8 v(xdut.xctrl.silence_7)=1.8
 + v(xdut.xctrl.silence_6)=1.8 v(xdut.xctrl.silence_5)=1.8 v(xdut.xctrl.silence_4)=1.8
 + v(xdut.xctrl.reset_n)=1.8 v(xdut.xctrl.reset_meta_n)=1.8
@@ -55,7 +57,7 @@ carmed ARMED 0 50f
 .save v(WUP) v(ARMED) v(xdut.BIAS_OK) v(HALF) i(vmeasure) i(vmeasure_bias)
 .control
 set num_threads=1
-tran 1u 2.5m 0 5u uic
+tran 1u 2.5m 0 5u
 
 meas tran half find v(HALF) at=1m
 meas tran bias_ok_at when v(xdut.BIAS_OK)=v(HALF) rise=1

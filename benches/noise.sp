@@ -1,11 +1,11 @@
 Virlo input-referred noise of the asleep signal path
 .include $ROOT/spice/virlo_afe.sp
 .include $ROOT/benches/board.sp
-.include ../build/xschem/virlo_sf.spice
-.include ../build/xschem/virlo_oa.spice
-.include ../build/xschem/virlo_amp2.spice
-.include ../build/xschem/virlo_cmp.spice
-.include ../build/xschem/virlo_bias.spice
+.include build/xschem/virlo_sf.spice
+.include build/xschem/virlo_oa.spice
+.include build/xschem/virlo_amp2.spice
+.include build/xschem/virlo_cmp.spice
+.include build/xschem/virlo_bias.spice
 
 * SUPPLY AND BOARD
 vsupply VDD 0 {vdd}
@@ -31,21 +31,30 @@ xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 + SETTLE_SF SETTLE_OA SETTLE_AMP2 NORMAL BIAS_OK CMP1 CMP0 virlo_afe
 csfout SFOUT 0 200f
 
+* The default gmin of 1e-12 would replace the pseudo-resistors at the floating
+* nodes. 1e-15 is the lowest value at which the open-switch point converges at ss 0 C.
+.option gmin=1e-15
+
+* KLU returns no noise vectors, so the matrix solver is Sparse.
 .option sparse
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-op
+
+* GAIN AT THE SETTLED POINT
 ac dec 40 600 2000
 let gain_mems = mag(v(xafe.AP, xafe.AN) / v(MEMS))
 let gain_source = mag(v(MEMS))
 wrdata gain.dat gain_mems gain_source
+
+* NOISE
+* The analysis leaves the spectra in the plot before the integrals. Every device
+* spectrum is kept so that the density can be split by block.
 noise v(xafe.AP, xafe.AN) vtone dec 40 600 2000 1
-setplot noise1
-wrdata spectrum.dat onoise_spectrum
-setplot noise2
-print all > contributions.txt
+setplot previous
+wrdata spectrum.dat all
 .endc
 .end

@@ -23,23 +23,32 @@ vtrim1 TRIM1 0 0
 vtrim0 TRIM0 0 {vdd}
 
 * MICROPHONE AND MACRO
-vtone TONE 0 dc 0 ac 1
+vtone TONE 0 dc 0 ac 0
 xmems TONE MEMS board_mems
 xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 + SETTLE SETTLE SETTLE NORMAL BIAS_OK CMP1 CMP0 virlo_afe
 csfout SFOUT 0 200f
 
-* LOOP INJECTION
-* Every loop closes inside a cell, so no series source can be placed in it. Each
-* loop is opened instead at the transconductance that closes it (Bode's return
-* ratio): a current of gm times u is drawn where the drain of that device meets
-* the loop, which acts as an extra gate signal u, and T = -w/(u + w) where w is
-* the gate signal the loop returns. No source carries DC, so the point holds.
+* COMMON-MODE LOOP INJECTION
+* Both common-mode loops close inside a cell, so each is opened at the transconductance
+* that closes it (Bode's return ratio): a current of gm times u is drawn where the drain
+* of that device meets the loop, which acts as an extra gate signal u, and T = -w/(u + w)
+* where w is the gate signal the loop returns. No source carries DC, so the point holds.
 ioa_foot xafe.xoa.VFOOT VSS dc 0 ac 0
 iamp2_cm1 xafe.xamp2.X1 VSS dc 0 ac 0
 iamp2_cm2 xafe.xamp2.X2 VSS dc 0 ac 0
-iamp2_dm1 xafe.AP VSS dc 0 ac 0
-iamp2_dm2 VSS xafe.AN dc 0 ac 0
+
+* DIFFERENTIAL LOOP INJECTION
+* The loop is cut between each output and its feedback capacitor and measured by Middlebrook's
+* double injection. The series voltage vx enters as its Norton equivalent, a current Y*vx copied
+* from a replica Cf and moved from OUTN (OUTP) into SP (SN), so the cell is measured as drawn.
+vcut_drive CUTREP VSS dc 0 ac 0
+xcut_replica CUTREP CUTRET sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+vcut_return CUTRET VSS 0
+fcut_p xafe.AN xafe.xamp2.SP vcut_return 1
+fcut_n xafe.AP xafe.xamp2.SN vcut_return -1
+icut_p VSS xafe.AN dc 0 ac 0
+icut_n xafe.AP VSS dc 0 ac 0
 
 * The default gmin of 1e-12 would swamp the pseudo-resistors, and the open-switch
 * point at ss 0 C does not converge below 1e-15.
@@ -53,13 +62,9 @@ op
 let gm_foot = @m.xafe.xoa.xmf.msky130_fd_pr__nfet_01v8[gm]
 let gm_load1 = @m.xafe.xamp2.xm3.msky130_fd_pr__pfet_01v8[gm]
 let gm_load2 = @m.xafe.xamp2.xm4.msky130_fd_pr__pfet_01v8[gm]
-let gm_out1 = @m.xafe.xamp2.xm5.msky130_fd_pr__pfet_01v8[gm]
-let gm_out2 = @m.xafe.xamp2.xm6.msky130_fd_pr__pfet_01v8[gm]
 set gm_foot = "$&gm_foot"
 set gm_load1 = "$&gm_load1"
 set gm_load2 = "$&gm_load2"
-set gm_out1 = "$&gm_out1"
-set gm_out2 = "$&gm_out2"
 
 * OA COMMON MODE LOOP
 * Phases are taken modulo 360 degrees, since cph can start a full turn away.
@@ -91,18 +96,40 @@ alter @iamp2_cm1[acmag] = 0
 alter @iamp2_cm2[acmag] = 0
 
 * AMP2 DIFFERENTIAL LOOP
-* Opened at both output devices at once with opposite signs, which holds only
-* while the two halves and their loads are symmetric.
-alter @iamp2_dm1[acmag] = $gm_out1
-alter @iamp2_dm2[acmag] = $gm_out2
-ac dec 40 1 1g
-let w = (v(xafe.xamp2.X1) - v(xafe.xamp2.X2))/2
-let loop = -w/(1 + w)
+* Voltage injection, then current injection, both opposite on the two halves. The
+* replica's current in the first run is the admittance of Cf.
+alter @vcut_drive[acmag] = 1
+ac dec 40 1 100meg
+set vrun = $curplot
+let v_return = (v(xafe.AN) - v(xafe.AP))/2
+let t_voltage = -v_return/(v_return + 1)
+let y_cf = i(vcut_return)
+alter @vcut_drive[acmag] = 0
+alter @icut_p[acmag] = 1
+alter @icut_n[acmag] = 1
+ac dec 40 1 100meg
+let t_voltage = {$vrun}.t_voltage
+let y_cf = {$vrun}.y_cf
+let i_forward = y_cf*(v(xafe.AN) - v(xafe.xamp2.SP) - v(xafe.AP) + v(xafe.xamp2.SN))/2
+let t_current = (1 - i_forward)/i_forward
+let loop = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac amp2_unity_hz when loop_mag = 1 fall=last
 meas ac amp2_phase find loop_deg at=amp2_unity_hz
 let amp2_pm_deg = 180 + amp2_phase - 360*ceil(amp2_phase/360)
 echo "amp2_pm_deg = $&amp2_pm_deg"
+alter @icut_p[acmag] = 0
+alter @icut_n[acmag] = 0
+
+* AMP2 CLOSED-LOOP PEAKING
+* Gain from the OA outputs to the AMP2 outputs above 1 kHz, against its 1 kHz value.
+alter @vtone[acmag] = 1
+ac dec 40 100 10meg
+let amp2_db = db(v(xafe.AP, xafe.AN)/v(xafe.OAP, xafe.OAN))
+meas ac amp2_closed_db_1k find amp2_db at=1k
+meas ac amp2_closed_max_db max amp2_db from=1k to=10meg
+let amp2_peaking_db = amp2_closed_max_db - amp2_closed_db_1k
+echo "amp2_peaking_db = $&amp2_peaking_db"
 .endc
 .end

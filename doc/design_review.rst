@@ -35,7 +35,9 @@ may still miss its limit; signoff/pending lists every such row.
      - Corners bounded at ff 70 C (MEMS node 0.5 Hz, OA servo 20 Hz, AMP2 150 Hz), and the
        1 kHz gain within 1 dB of its 27 C value at each process. The pseudo-resistor noise
        is in the noise budget.
-     - gain bench at tt, ss and ff; trim and noise benches at ff
+     - gain bench at tt, ss and ff; trim and noise benches at ff. The gain bench meets every
+       corner bound, but the chain's 1 kHz gain at ff 70 C is 1.39 dB under its 27 C value,
+       because the weak-inversion OA gain falls as 1/T. This stays open in signoff/pending.
      - yes
    * - DR-3
      - A weak-inversion comparator cannot reach a 60 to 240 mV threshold span linearly;
@@ -119,3 +121,22 @@ may still miss its limit; signoff/pending lists every such row.
        discarded by the capture hold-off after the fall.
      - logic bench (DR-7 cases)
      - yes
+
+Changes to the plan
+-------------------
+
+These departures from the plan were made while building, each for the reason given.
+
+- The OA's reference input is AC-coupled to VSS, not to a quiet reference. VCM comes from
+  a nanoamp diode string, and its noise would reach the OA input unfiltered.
+- There are two comparators with swapped inputs and the same trim code (R2-1), and the
+  controller captures edges of both.
+- The follower's settle switches are PMOS devices in the well of the node they bias (VB_SF
+  for MEMS, VREF for the source filter). An NMOS switch to VSS leaked enough to drift the
+  MEMS node into a false wake (doc/failures.md).
+- AMP2 has a weak pull on both first-stage outputs during every settle window, because the
+  OTA can latch with its outputs and inputs at VSS.
+- The comparator's trim DAC uses one W = 0.5, L = 20 device for each half LSB, weighted with
+  the kit's device multiplier, on a pedestal of 5.5 LSB. With 5 LSB the first step was
+  1.62 dB, over the 1.6 dB step budget.
+- The OA inverters have L = 1 (35 dB at tt). With L = 2 the chain gain was 46 dB.

@@ -3,25 +3,38 @@ import math
 import pytest
 
 from virlo import noise
+from virlo.spice import SpiceError
+
+BAND = [600.0 * (2000.0 / 600.0) ** (i / 20) for i in range(21)]
 
 
+def write_spectra(path, frequencies, output, source_referred, devices):
+    names = ["frequency", "frequency", "onoise_spectrum", "inoise_spectrum"]
+    names += [f"onoise.{name}" for name in devices]
+    rows = [" ".join(names)]
+    for index, frequency in enumerate(frequencies):
+        values = [frequency, frequency, output[index], source_referred[index]]
+        values += [density[index] for density in devices.values()]
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# INTEGRATION AND REFERRAL
 def test_integrate_a_flat_density():
     frequencies = [600 + 10 * i for i in range(141)]
     assert noise.integrate(frequencies, [2.0] * len(frequencies)) == pytest.approx(2.0 * 1400)
 
 
 def test_input_noise_of_a_flat_spectrum_through_a_gain():
-    frequencies = [600 + 14 * i for i in range(101)]
     density = 100e-9 * 50
-    total = noise.input_noise(frequencies, [density] * 101, [50.0] * 101)
+    total = noise.input_noise(BAND, [density] * len(BAND), [50.0] * len(BAND))
     assert total == pytest.approx(100e-9 * math.sqrt(1400), rel=1e-9)
 
 
-def test_input_noise_is_not_inverted_by_the_gain():
-    frequencies = [600.0, 2000.0]
-    low = noise.input_noise(frequencies, [1e-6, 1e-6], [100.0, 100.0])
-    high = noise.input_noise(frequencies, [1e-6, 1e-6], [50.0, 50.0])
-    assert high == pytest.approx(2 * low)
+def test_a_gain_twice_as_high_halves_the_input_noise():
+    low = noise.input_noise([600.0, 2000.0], [1e-6, 1e-6], [100.0, 100.0])
+    high = noise.input_noise([600.0, 2000.0], [1e-6, 1e-6], [50.0, 50.0])
+    assert high == pytest.approx(2 * low, rel=1e-12)
 
 
 def test_input_noise_refuses_a_dead_gain():
@@ -29,18 +42,94 @@ def test_input_noise_refuses_a_dead_gain():
         noise.input_noise([600.0, 2000.0], [1e-6, 1e-6], [0.0, 10.0])
 
 
-def test_contributions_and_shares():
-    text = ("onoise_total_xafe.xsf.xm1 = 3.0e-06\n"
-            "onoise_total_xafe.xoa.xm2 = 4.0e-06\n"
-            "onoise_total = 5.0e-06\n"
-            "inoise_total = 1.0e-07\n")
-    power = noise.contributions(text)
-    assert power == {"xafe.xsf.xm1": pytest.approx(9e-12), "xafe.xoa.xm2": pytest.approx(16e-12)}
-    blocks = noise.shares(power)
-    assert blocks["sf"] == pytest.approx(0.36)
-    assert blocks["oa"] == pytest.approx(0.64)
+def test_density_between_grid_points_follows_a_power_law():
+    frequencies = [500.0, 2000.0]
+    assert noise.at_frequency(frequencies, [4e-7, 1e-7], 1000.0) == pytest.approx(2e-7, rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.at_frequency(frequencies, [4e-7, 1e-7], 3000.0)
 
 
-def test_shares_of_an_empty_summary_fail():
+# DEVICES AND BLOCKS
+def test_sources_of_a_device_are_not_devices():
+    names = ["m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt",
+             "m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt.1overf",
+             "m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt.id",
+             "m.xibias.xout.msky130_fd_pr__pfet_01v8_lvt"]
+    assert noise.devices(names) == [names[0], names[3]]
+
+
+def test_blocks_come_from_instance_names():
+    assert noise.block_of("m.xafe.xoa.xmna.msky130_fd_pr__nfet_01v8") == "oa"
+    assert noise.block_of("m.xafe.xcmp1.xmi1.msky130_fd_pr__nfet_01v8") == "cmp"
+    assert noise.block_of("m.xibias.xout.msky130_fd_pr__pfet_01v8_lvt") == "board"
+    assert noise.block_of("m.xafe.xoax.xm1.msky130_fd_pr__nfet_01v8") == "other"
+
+
+@pytest.mark.parametrize("first, second", [(9.0, 16.0), (16.0, 9.0)])
+def test_unequal_shares_in_both_orders(first, second):
+    blocks = noise.shares({"m.xafe.xsf.xm1.msky130_fd_pr__pfet_01v8": first,
+                           "m.xafe.xoa.xm2.msky130_fd_pr__nfet_01v8": second})
+    assert blocks["sf"] == pytest.approx(first / 25)
+    assert blocks["oa"] == pytest.approx(second / 25)
+
+
+def test_shares_of_nothing_fail():
     with pytest.raises(ValueError):
         noise.shares({})
+
+
+# OPERATING POINT CHECK
+def test_a_noise_gain_from_another_operating_point_is_refused():
+    noise.check_gain([80.0, 70.0], [80.2, 69.8])
+    with pytest.raises(ValueError):
+        noise.check_gain([80.0, 70.0], [0.1, 0.1])
+
+
+# WHOLE BENCH OUTPUT
+def test_known_bench_output(tmp_path, monkeypatch, capsys):
+    count = len(BAND)
+    gain_mems, gain_source = 100.0, 0.75
+    follower, amplifier = 60e-9 * gain_mems, 80e-9 * gain_mems
+    output = [math.hypot(follower, amplifier)] * count
+    write_spectra(tmp_path / "spectrum.dat", BAND, output,
+                  [value / (gain_mems * gain_source) for value in output],
+                  {"m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt": [follower] * count,
+                   "m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt.id": [follower] * count,
+                   "m.xafe.xoa.xmna.msky130_fd_pr__nfet_01v8": [amplifier] * count})
+    rows = ["frequency gain_mems gain_source"]
+    rows += [f"{frequency:.9e} {gain_mems} {gain_source}" for frequency in BAND]
+    (tmp_path / "gain.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert noise.main() == 0
+    printed = capsys.readouterr().out
+    assert f"vn_uvrms = {100e-9 * math.sqrt(1400) * 1e6:.4g}" in printed
+    assert "share_sf_pct = 36" in printed
+    assert "share_oa_pct = 64" in printed
+    assert "vn_1khz_nv = 100" in printed
+    assert "vn_1khz_sf_nv = 60" in printed
+
+
+def test_missing_spectrum_file_raises(tmp_path):
+    with pytest.raises(SpiceError):
+        noise.read_spectra(tmp_path / "spectrum.dat")
+
+
+def test_garbled_spectrum_file_raises(tmp_path):
+    (tmp_path / "spectrum.dat").write_text(
+        "frequency onoise_spectrum inoise_spectrum onoise.m.x1\n600 1e-6 1e-8\n")
+    with pytest.raises(SpiceError):
+        noise.read_spectra(tmp_path / "spectrum.dat")
+
+
+def test_spectrum_file_without_devices_raises(tmp_path):
+    (tmp_path / "spectrum.dat").write_text(
+        "frequency onoise_spectrum inoise_spectrum\n600 1e-6 1e-8\n2000 1e-6 1e-8\n")
+    with pytest.raises(SpiceError):
+        noise.read_spectra(tmp_path / "spectrum.dat")
+
+
+def test_device_spectra_that_do_not_add_up_are_refused():
+    spectra = {"m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt": [1e-6, 1e-6]}
+    with pytest.raises(ValueError):
+        noise.analyse([600.0, 2000.0], [2e-6, 2e-6], [2e-8, 2e-8], spectra, [100.0, 100.0], [1.0, 1.0])

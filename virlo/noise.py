@@ -2,13 +2,15 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from .spice import SpiceError, read_table
 
-BLOCKS = {"xsf": "sf", "xoa": "oa", "xamp2": "amp2", "xcmp0": "cmp", "xcmp1": "cmp", "xbias": "bias"}
+BLOCKS = {"xsf": "sf", "xoa": "oa", "xamp2": "amp2", "xcmp0": "cmp", "xcmp1": "cmp",
+          "xbias": "bias", "xibias": "board"}
+GAIN_TOLERANCE = 0.01  # relative, AC gain against the gain inside the noise analysis
+DENSITY_FREQUENCY = 1e3
 
 
 def integrate(frequencies, values):
@@ -21,47 +23,128 @@ def integrate(frequencies, values):
     return total
 
 
-def input_noise(frequencies, output_density, gain):
-    """Integrated noise in Vrms referred through a gain, from output densities in V/rtHz."""
+def refer(output_density, gain):
+    """Input densities in V/rtHz from output densities in V/rtHz and a gain in V/V."""
+    if len(output_density) != len(gain):
+        raise ValueError("density and gain grids differ")
     if min(gain) <= 0:
         raise ValueError("gain must be positive across the band")
-    return math.sqrt(integrate(frequencies, [(density / g) ** 2 for density, g in zip(output_density, gain)]))
+    return [density / g for density, g in zip(output_density, gain)]
 
 
-def contributions(text):
-    """Integrated output noise per device, in V^2, from ngspice's noise summary."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*onoise_(?:total_)?([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match and match.group(1) not in ("spectrum", "total"):
-            found[match.group(1)] = float(match.group(2)) ** 2
+def input_noise(frequencies, output_density, gain):
+    """Integrated noise in Vrms referred through a gain, from output densities in V/rtHz."""
+    return math.sqrt(integrate(frequencies, [d * d for d in refer(output_density, gain)]))
+
+
+def at_frequency(frequencies, values, frequency):
+    """Value at one frequency, interpolated in log-log between grid points."""
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if low <= frequency <= high:
+            if values[index - 1] <= 0 or values[index] <= 0:
+                raise ValueError("cannot interpolate a density that is not positive")
+            weight = math.log(frequency / low) / math.log(high / low)
+            return math.exp((1 - weight) * math.log(values[index - 1]) + weight * math.log(values[index]))
+    raise ValueError(f"{frequency:g} Hz is outside the grid")
+
+
+def devices(names):
+    """Whole devices among ngspice's noise names; a name that extends another is one of its sources."""
+    keys = set(names)
+    found = []
+    for name in names:
+        parts = name.split(".")
+        if not any(".".join(parts[:cut]) in keys for cut in range(1, len(parts))):
+            found.append(name)
     return found
+
+
+def block_of(device):
+    """Block that holds a device, from the instance names in its path."""
+    for part in device.lower().split("."):
+        if part in BLOCKS:
+            return BLOCKS[part]
+    return "other"
 
 
 def shares(device_power):
     """Share of each block in the summed noise power."""
     total = sum(device_power.values())
     if total <= 0:
-        raise ValueError("no noise power in the summary")
+        raise ValueError("no noise power to share")
     blocks = {}
     for device, power in device_power.items():
-        lowered = device.lower()
-        block = next((name for prefix, name in BLOCKS.items() if f".{prefix}." in f".{lowered}." or lowered.startswith(prefix + ".")), "other")
+        block = block_of(device)
         blocks[block] = blocks.get(block, 0.0) + power / total
     return blocks
 
 
+def check_gain(ac_gain, noise_gain, tolerance=GAIN_TOLERANCE):
+    """The noise analysis must see the gain that the AC analysis saw, or it ran at another point."""
+    if len(ac_gain) != len(noise_gain):
+        raise ValueError("the gain grids differ")
+    for ac, noise in zip(ac_gain, noise_gain):
+        if ac <= 0 or abs(noise / ac - 1) > tolerance:
+            raise ValueError(f"the noise analysis sees a gain of {noise:.4g} where the AC analysis "
+                             f"sees {ac:.4g}, so it ran at another operating point")
+
+
+def read_spectra(path):
+    """Frequency, total output density, input density and each device's output density, in V/rtHz."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no spectrum file {path}")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    sources = [name[len("onoise."):] for name in header if name.lower().startswith("onoise.")]
+    table = read_table(path, ["onoise_spectrum", "inoise_spectrum"] + [f"onoise.{name}" for name in sources])
+    spectra = {name: table[f"onoise.{name}"] for name in devices(sources)}
+    if not spectra:
+        raise SpiceError(f"{path} holds no device spectra")
+    return table["time"], table["onoise_spectrum"], table["inoise_spectrum"], spectra
+
+
+def analyse(frequencies, output, source_referred, spectra, gain_mems, gain_source):
+    """Integrated input noise, block shares and the 1 kHz densities, all referred to the MEMS node."""
+    check_gain([m * s for m, s in zip(gain_mems, gain_source)], refer(output, source_referred))
+    for index, total in enumerate(output):
+        summed = math.sqrt(sum(density[index] ** 2 for density in spectra.values()))
+        if abs(summed / total - 1) > 1e-3:
+            raise ValueError(f"device densities add up to {summed:.4g} V/rtHz, not {total:.4g}")
+
+    referred = {name: refer(density, gain_mems) for name, density in spectra.items()}
+    power = {name: integrate(frequencies, [d * d for d in density]) for name, density in referred.items()}
+    block_density = {}
+    for name, density in referred.items():
+        block = block_of(name)
+        squares = block_density.setdefault(block, [0.0] * len(frequencies))
+        for index, value in enumerate(density):
+            squares[index] += value * value
+    return {
+        "vn": input_noise(frequencies, output, gain_mems),
+        "shares": shares(power),
+        "density": at_frequency(frequencies, refer(output, gain_mems), DENSITY_FREQUENCY),
+        "block_density": {block: math.sqrt(at_frequency(frequencies, squares, DENSITY_FREQUENCY))
+                          for block, squares in block_density.items()},
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    gain = read_table(folder / "gain.dat", ["gain_mems"])
-    spectrum = read_table(folder / "spectrum.dat", ["onoise_spectrum"])
-    if len(gain["time"]) != len(spectrum["time"]):
+    gain = read_table(folder / "gain.dat", ["gain_mems", "gain_source"])
+    frequencies, output, source_referred, spectra = read_spectra(folder / "spectrum.dat")
+    if len(gain["time"]) != len(frequencies) or any(
+            abs(a / b - 1) > 1e-6 for a, b in zip(gain["time"], frequencies)):
         raise SpiceError("the gain and noise grids differ")
-    total = input_noise(spectrum["time"], spectrum["onoise_spectrum"], gain["gain_mems"])
-    print(f"vn_uvrms = {total * 1e6:.4g}")
-    summary = (folder / "contributions.txt").read_text()
-    for block, share in sorted(shares(contributions(summary)).items()):
+    result = analyse(frequencies, output, source_referred, spectra, gain["gain_mems"], gain["gain_source"])
+
+    print(f"vn_uvrms = {result['vn'] * 1e6:.4g}")
+    for block, share in sorted(result["shares"].items()):
         print(f"share_{block}_pct = {share * 100:.3g}")
+    print(f"vn_1khz_nv = {result['density'] * 1e9:.4g}")
+    for block, density in sorted(result["block_density"].items()):
+        print(f"vn_1khz_{block}_nv = {density * 1e9:.3g}")
     return 0
 
 

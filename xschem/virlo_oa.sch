@@ -27,34 +27,34 @@ C {lab_pin.sym} 600 0 0 0 {name=l6 lab=VCMFB}
 C {lab_pin.sym} 640 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 640 0 0 1 {name=l8 lab=VSS}
 T {CMFB foot, short L keeps its gate pole well above the loop UGF} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MPA L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MPA L=1.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=OUTN}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=GA}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=VTOP}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=VTOP}
-T {inverter PMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MNA L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {inverter PMOS, weak inversion; W/L near 21 keeps VSD = VSG above 0.18 V at ff 70 C, and L = 1.5 sets the gain near 35 dB with the NMOS} 980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 0 0 0 {name=MNA L=0.6 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -30 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 lab=GA}
 C {lab_pin.sym} 1480 30 0 1 {name=l15 lab=VFOOT}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 lab=VSS}
-T {inverter NMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 1400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 0 0 0 {name=MPB L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {inverter NMOS, LVT for its flicker noise, about a fifth of the standard NMOS per area; 19 um2 of gate, short L sets the gain} 1400 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 0 0 0 {name=MPB L=1.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 30 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 1860 0 0 0 {name=l18 lab=GB}
 C {lab_pin.sym} 1900 -30 0 1 {name=l19 lab=VTOP}
 C {lab_pin.sym} 1900 0 0 1 {name=l20 lab=VTOP}
-T {inverter PMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 1820 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MNB L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {inverter PMOS, weak inversion; W/L near 21 keeps VSD = VSG above 0.18 V at ff 70 C, and L = 1.5 sets the gain near 35 dB with the NMOS} 1820 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 0 0 0 {name=MNB L=0.6 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=GB}
 C {lab_pin.sym} 2320 30 0 1 {name=l23 lab=VFOOT}
 C {lab_pin.sym} 2320 0 0 1 {name=l24 lab=VSS}
-T {inverter NMOS, weak inversion; L = 1 sets the gain near 34 dB, W keeps the area for flicker noise} 2240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 260 0 0 {name=CA W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {inverter NMOS, LVT for its flicker noise, about a fifth of the standard NMOS per area; 19 um2 of gate, short L sets the gain} 2240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 260 0 0 {name=CA W=31.4 L=31.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 230 0 1 {name=l25 lab=IN}
 C {lab_pin.sym} 200 290 0 1 {name=l26 lab=GA}
-T {2 pF input coupling} 140 310 0 0 0.2 0.2 {}
+T {8 pF input coupling, four 2 pF units; about 0.5 pF of inverter input, Miller included, loses 0.5 dB} 140 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 260 0 0 {name=MRA1 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 290 0 1 {name=l27 lab=GA}
 C {lab_pin.sym} 600 260 0 0 {name=l28 lab=GA}
@@ -79,10 +79,10 @@ C {lab_pin.sym} 1860 260 0 0 {name=l40 lab=SW_OAB}
 C {lab_pin.sym} 1900 230 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 1900 260 0 1 {name=l42 lab=VDD}
 T {minimum settle switch, cancels part of the NMOS charge} 1820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 260 0 0 {name=CB W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 260 0 0 {name=CB W=31.4 L=31.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 230 0 1 {name=l43 lab=REF}
 C {lab_pin.sym} 2300 290 0 1 {name=l44 lab=GB}
-T {2 pF input coupling} 2240 310 0 0 0.2 0.2 {}
+T {8 pF input coupling, four 2 pF units; about 0.5 pF of inverter input, Miller included, loses 0.5 dB} 2240 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 520 0 0 {name=MRB1 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 550 0 1 {name=l45 lab=GB}
 C {lab_pin.sym} 180 520 0 0 {name=l46 lab=GB}

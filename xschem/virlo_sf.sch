@@ -15,12 +15,12 @@ C {ipin.sym} -300 280 0 0 {name=p8 lab=SW_SF}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=NP}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=NPB}
 C {ipin.sym} -300 400 0 0 {name=p11 lab=SW_SFB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MF L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MF L=0.5 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=MEMS}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=SFOUT}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=SFOUT}
-T {follower, wide for gm/I near weak-inversion limit, LVT for headroom} 140 50 0 0 0.2 0.2 {}
+T {follower, LVT for headroom; W = 160 for gm/I near the weak-inversion limit and 80 um2 against flicker noise, L = 0.5 for the lowest channel noise of the LVT bins; overlap adds about 3 fF on MEMS} 140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MR1 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 30 0 1 {name=l5 lab=RS1}
 C {lab_pin.sym} 600 0 0 0 {name=l6 lab=VREF}
