@@ -32,8 +32,9 @@ xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 csfout SFOUT 0 200f
 
 * The default gmin of 1e-12 would replace the pseudo-resistors at the floating
-* nodes. 1e-15 is the lowest value at which the open-switch point converges at ss 0 C.
-.option gmin=1e-15
+* nodes. 1e-15 loses the operating point at ss 0 C, and 1e-14 moves the OA gates
+* by 29 mV at tt but the noise by under 0.1%.
+.option gmin=1e-14
 
 * KLU returns no noise vectors, so the matrix solver is Sparse.
 .option sparse
@@ -51,6 +52,9 @@ let gain_source = mag(v(MEMS))
 wrdata gain.dat gain_mems gain_source
 
 * NOISE
+* Every MOSFET needs nrd and nrs above zero. With zero, the kit's tnoimod=1 adds
+* 1e3 S drain and source resistors in this analysis alone, its own operating point
+* then fails, and ngspice falls back to a transient that leaves the chain dead.
 * The analysis leaves the spectra in the plot before the integrals. Every device
 * spectrum is kept so that the density can be split by block.
 noise v(xafe.AP, xafe.AN) vtone dec 40 600 2000 1

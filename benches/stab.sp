@@ -51,8 +51,8 @@ icut_p VSS xafe.AN dc 0 ac 0
 icut_n xafe.AP VSS dc 0 ac 0
 
 * The default gmin of 1e-12 would swamp the pseudo-resistors, and the open-switch
-* point at ss 0 C does not converge below 1e-15.
-.option gmin=1e-15
+* point at ss 0 C is lost below 1e-14 (AMP2 then sits on a dead point).
+.option gmin=1e-14
 
 .control
 set num_threads=1
@@ -66,6 +66,25 @@ set gm_foot = "$&gm_foot"
 set gm_load1 = "$&gm_load1"
 set gm_load2 = "$&gm_load2"
 
+* AMP2 CLOSED-LOOP PEAKING
+* Gain from the OA outputs to the AMP2 outputs above 1 kHz, against its 1 kHz value.
+alter @vtone[acmag] = 1
+ac dec 40 100 10meg
+let amp2_db = db(v(xafe.AP, xafe.AN)/v(xafe.OAP, xafe.OAN))
+meas ac amp2_closed_db_1k find amp2_db at=1k
+meas ac amp2_closed_max_db max amp2_db from=1k to=10meg
+let amp2_peaking_db = amp2_closed_max_db - amp2_closed_db_1k
+echo "amp2_peaking_db = $&amp2_peaking_db"
+alter @vtone[acmag] = 0
+
+* A lost operating point leaves AMP2 far from its 6 dB, and its margins would be
+* read on a dead circuit, so they are printed only near 6 dB.
+let op_ok = abs(amp2_closed_db_1k - 6.02) lt 1
+set op_ok = "$&op_ok"
+if $op_ok = 0
+  echo "stab: AMP2 gives $&amp2_closed_db_1k dB at 1 kHz, so the operating point is not the asleep one"
+end
+
 * OA COMMON MODE LOOP
 * Phases are taken modulo 360 degrees, since cph can start a full turn away.
 alter @ioa_foot[acmag] = $gm_foot
@@ -77,7 +96,9 @@ let loop_deg = 180/pi*cph(loop)
 meas ac oa_cmfb_unity_hz when loop_mag = 1 fall=last
 meas ac oa_cmfb_phase find loop_deg at=oa_cmfb_unity_hz
 let oa_cmfb_pm_deg = 180 + oa_cmfb_phase - 360*ceil(oa_cmfb_phase/360)
-echo "oa_cmfb_pm_deg = $&oa_cmfb_pm_deg"
+if $op_ok
+  echo "oa_cmfb_pm_deg = $&oa_cmfb_pm_deg"
+end
 alter @ioa_foot[acmag] = 0
 
 * AMP2 COMMON MODE LOOP
@@ -91,7 +112,9 @@ let loop_deg = 180/pi*cph(loop)
 meas ac amp2_cmfb_unity_hz when loop_mag = 1 fall=last
 meas ac amp2_cmfb_phase find loop_deg at=amp2_cmfb_unity_hz
 let amp2_cmfb_pm_deg = 180 + amp2_cmfb_phase - 360*ceil(amp2_cmfb_phase/360)
-echo "amp2_cmfb_pm_deg = $&amp2_cmfb_pm_deg"
+if $op_ok
+  echo "amp2_cmfb_pm_deg = $&amp2_cmfb_pm_deg"
+end
 alter @iamp2_cm1[acmag] = 0
 alter @iamp2_cm2[acmag] = 0
 
@@ -118,18 +141,11 @@ let loop_deg = 180/pi*cph(loop)
 meas ac amp2_unity_hz when loop_mag = 1 fall=last
 meas ac amp2_phase find loop_deg at=amp2_unity_hz
 let amp2_pm_deg = 180 + amp2_phase - 360*ceil(amp2_phase/360)
-echo "amp2_pm_deg = $&amp2_pm_deg"
+if $op_ok
+  echo "amp2_pm_deg = $&amp2_pm_deg"
+end
 alter @icut_p[acmag] = 0
 alter @icut_n[acmag] = 0
 
-* AMP2 CLOSED-LOOP PEAKING
-* Gain from the OA outputs to the AMP2 outputs above 1 kHz, against its 1 kHz value.
-alter @vtone[acmag] = 1
-ac dec 40 100 10meg
-let amp2_db = db(v(xafe.AP, xafe.AN)/v(xafe.OAP, xafe.OAN))
-meas ac amp2_closed_db_1k find amp2_db at=1k
-meas ac amp2_closed_max_db max amp2_db from=1k to=10meg
-let amp2_peaking_db = amp2_closed_max_db - amp2_closed_db_1k
-echo "amp2_peaking_db = $&amp2_peaking_db"
 .endc
 .end

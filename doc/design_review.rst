@@ -35,9 +35,10 @@ may still miss its limit; signoff/pending lists every such row.
      - Corners bounded at ff 70 C (MEMS node 0.5 Hz, OA servo 20 Hz, AMP2 150 Hz), and the
        1 kHz gain within 1 dB of its 27 C value at each process. The pseudo-resistor noise
        is in the noise budget.
-     - gain bench at tt, ss and ff; trim and noise benches at ff. The gain bench meets every
-       corner bound, but the chain's 1 kHz gain at ff 70 C is 1.39 dB under its 27 C value,
-       because the weak-inversion OA gain falls as 1/T. This stays open in signoff/pending.
+     - gain bench at tt, ss and ff (own rows mems_corner, oa_corner, amp2_corner,
+       gain_drift); trim and noise benches at ff. Every corner bound is met, but the chain's
+       1 kHz gain at ff 70 C is 2.03 dB under its 27 C value, because the weak-inversion OA
+       gain falls as 1/T. This stays open in signoff/pending.
      - yes
    * - DR-3
      - A weak-inversion comparator cannot reach a 60 to 240 mV threshold span linearly;
@@ -45,7 +46,8 @@ may still miss its limit; signoff/pending lists every such row.
      - serious
      - Chain gain of about 40 dB, threshold about 30 mV at code 5, the top code at most
        75% of the tail, a DAC on a 5-LSB pedestal (5 to 20 LSB, 12 dB).
-     - trip bench over all 16 codes at tt, ss and ff with mismatch samples; trim bench
+     - trip bench over all 16 codes at tt, ss and ff with mismatch samples (own rows
+       trim_step, trim_span, trim_step_mismatch, trim_monotonic_mismatch); trim bench
      - yes
    * - DR-4
      - EN comes from logic on the same supply, so a supply ramp with EN high starts the
@@ -103,8 +105,10 @@ may still miss its limit; signoff/pending lists every such row.
      - fatal
      - Two comparators with opposite thresholds and the same trim code; the controller
        acts on edges of either.
-     - chain case with the tone already present when the switches open
-     - no
+     - rewake bench: a 1 mV tone starts 15 T after a burst ends, so it is on while every
+       settle switch opens, and WUP must rise within 2 ms of its onset (own row
+       latency_tone_at_release at every corner)
+     - yes
    * - R2-2
      - A tester that leaves the tone on and pulses EN for each code opens AMP2's switch at
        a random phase, so the search ends near code 0 or code 15.
@@ -139,4 +143,11 @@ These departures from the plan were made while building, each for the reason giv
 - The comparator's trim DAC uses one W = 0.5, L = 20 device for each half LSB, weighted with
   the kit's device multiplier, on a pedestal of 5.5 LSB. With 5 LSB the first step was
   1.62 dB, over the 1.6 dB step budget.
-- The OA inverters have L = 1 (35 dB at tt). With L = 2 the chain gain was 46 dB.
+- The OA inverters use an LVT NMOS (W = 32, L = 0.6) against an LVT PMOS (W = 32, L = 1.5),
+  behind 8 pF coupling capacitors, and the follower is W = 160, L = 0.5. With the first sizes
+  the chain gain was 46 dB and the input noise about 15 uVrms, nearly all of it flicker noise
+  of the OA's NMOS. The LVT NMOS has about a fifth of the standard device's flicker noise
+  for the same area in this PDK.
+- Every transistor carries its diffusion squares (nrd, nrs of 0.29 / W). With zero the
+  models give each device 1 kS drain and source resistors in a noise analysis only, and
+  its operating point could not be found.

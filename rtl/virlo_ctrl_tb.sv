@@ -279,9 +279,19 @@ module virlo_ctrl_tb;
         BIAS_OK = 1'b1;
     endtask
 
+    // A controller that never settles back must fail the bench, not hang it
     task automatic wait_listening();
+        int waited;
+        waited = 0;
         @(posedge CLK);
-        while (mode != MODE_LISTEN) @(posedge CLK);
+        while (mode != MODE_LISTEN && waited < 2000) begin
+            @(posedge CLK);
+            waited = waited + 1;
+        end
+        if (mode != MODE_LISTEN) begin
+            failures = failures + 1;
+            $display("scenario %0d: not back to listening after 2000 periods", scenario);
+        end
         wait_cycles(4);
     endtask
 
@@ -328,7 +338,7 @@ module virlo_ctrl_tb;
         #(PERIOD);
         HOLD = 3'd0;
         change = $realtime;
-        wait(WUP === 1'b0);
+        for (int waited = 0; WUP !== 1'b0 && waited < 2000; waited++) @(posedge CLK);
         expect_that($realtime - change < 10.0 * PERIOD, "WUP falls within 10 periods of the HOLD step");
         wait_cycles(100);
         expect_that(wup_rises - rises == 1, "one wake for the burst");

@@ -85,6 +85,22 @@ def test_a_noise_gain_from_another_operating_point_is_refused():
         noise.check_gain([80.0, 70.0], [0.1, 0.1])
 
 
+def test_a_converged_operating_point_passes():
+    noise.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_a_transient_operating_point_is_refused():
+    with pytest.raises(SpiceError, match="transient"):
+        noise.check_operating_point("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_the_series_resistor_reset_is_named():
+    log = ("Warning: Drain conductance reset to 1.0e3 mho.\n"
+           "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(SpiceError, match="nrd or nrs"):
+        noise.check_operating_point(log)
+
+
 # WHOLE BENCH OUTPUT
 def test_known_bench_output(tmp_path, monkeypatch, capsys):
     count = len(BAND)
@@ -99,6 +115,7 @@ def test_known_bench_output(tmp_path, monkeypatch, capsys):
     rows = ["frequency gain_mems gain_source"]
     rows += [f"{frequency:.9e} {gain_mems} {gain_source}" for frequency in BAND]
     (tmp_path / "gain.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Note: True gmin stepping completed\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert noise.main() == 0
@@ -108,6 +125,12 @@ def test_known_bench_output(tmp_path, monkeypatch, capsys):
     assert "share_oa_pct = 64" in printed
     assert "vn_1khz_nv = 100" in printed
     assert "vn_1khz_sf_nv = 60" in printed
+
+
+def test_a_run_without_its_log_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SpiceError, match="log"):
+        noise.main()
 
 
 def test_missing_spectrum_file_raises(tmp_path):

@@ -90,6 +90,18 @@ def check_gain(ac_gain, noise_gain, tolerance=GAIN_TOLERANCE):
                              f"sees {ac:.4g}, so it ran at another operating point")
 
 
+def check_operating_point(log):
+    """ngspice replaces an operating point that does not converge by a short transient, which
+    leaves the pseudo-resistor nodes far from their DC values, so such a run is refused."""
+    if "transient op started" not in log.lower():
+        return
+    message = "an operating point did not converge and ngspice fell back to a transient"
+    if "conductance reset to 1.0e3 mho" in log:
+        message += (", and the noise analysis gave MOSFETs with nrd or nrs of zero 1e3 S"
+                    " drain and source resistors")
+    raise SpiceError(message)
+
+
 def read_spectra(path):
     """Frequency, total output density, input density and each device's output density, in V/rtHz."""
     path = Path(path)
@@ -132,6 +144,10 @@ def analyse(frequencies, output, source_referred, spectra, gain_mems, gain_sourc
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.exists():
+        raise SpiceError(f"no simulator log {log}")
+    check_operating_point(log.read_text(errors="replace"))
     gain = read_table(folder / "gain.dat", ["gain_mems", "gain_source"])
     frequencies, output, source_referred, spectra = read_spectra(folder / "spectrum.dat")
     if len(gain["time"]) != len(frequencies) or any(

@@ -27,6 +27,29 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: NORMAL rises with WUP and the follower's gate capacitance steps MEMS by about 8 mV (tt). The least-squares fit of sine, cosine, offset and slope took part of the step as tone.
 - Fix: the fit has a step term at every WUP rise, its window ends at the first WUP fall (where the MEMS switch closes), and the waveform is resampled onto a uniform grid first.
 
+## Input noise three times the limit
+
+- Seen: once the noise bench ran at the true operating point, the input noise was about 15 uVrms at every corner (limit 5). The OA's two NMOS (nfet_01v8, W = 4, L = 1) gave 284 nV/rtHz each at 1 kHz, nearly all flicker noise, and the follower 125 nV/rtHz.
+- Cause: the budget left flicker noise out, and the OA's NMOS had 4 um2 of gate.
+- Fix: LVT devices in the OA (NMOS W = 32, L = 0.6; PMOS W = 32, L = 1.5), 8 pF coupling capacitors so that the larger gates cost only 0.5 dB, and a W = 160, L = 0.5 follower. The noise bench gives 4.03, 3.77 and 4.55 uVrms at tt, ss and ff.
+- Still open: the ff figure leaves 0.45 uV against the 0.5 uV margin of the noise budget, and the OA's gain now falls 2.03 dB from 27 C to 70 C at ff.
+
+## Noise analysis on a dead operating point
+
+- Seen: the noise bench printed 0.43 uVrms with AMP2 as 99.9% of it. The gain inside the noise analysis was 2.7e-4 against 88 in the AC analysis.
+- Cause: with nrd = nrs = 0 on every device, the kit's models (tnoimod = 1) add 1 kS drain and source resistors in a noise analysis only. Next to the 1e-13 S pseudo-resistor nodes the matrix is ill-conditioned, the noise analysis's own operating point fails, and ngspice falls back to a transient start without an error.
+- Fix: every device carries its diffusion squares (0.29 / W). The noise script also refuses a run whose log shows a fallback, and compares the gain inside the noise analysis with the AC gain.
+
+## Start-up bench stopped at the comparator's pedestal node
+
+- Seen: the start-up bench stopped with a time step too small on the comparator's pedestal switch node at 3.6 us into the ramp (tt), and ran into its time limit at ff.
+- Fix: after the follower and OA were resized and every device was given its diffusion squares, all three corners ran in about a minute. Which of the two changes cured it was not isolated.
+
+## Block benches at ss on a lost operating point
+
+- The stability bench at ss read its margins on a dead AMP2 (closed-loop gain -3.3 dB at 1 kHz) because the open-switch operating point was lost at gmin = 1e-15. It runs at gmin = 1e-14 and prints its margins only when AMP2's closed-loop gain is within 1 dB of 6 dB.
+- The noise bench uses gmin = 1e-14 for the same reason at ss.
+
 ## Chain gain 6 dB above plan
 
 - Seen: the gain bench at tt gave 40.2 dB for the OA and 46 dB for the chain, so the trim search ended at code 13 to 14 of 15.
@@ -45,6 +68,8 @@ Where a figure is quoted, the run that showed it is named.
 - Fix: all four loads are W = 1, with the diodes at L = 8.4 against L = 8 for the cross pair to set the hysteresis.
 
 ## Bench set-up faults
+
+- The controller's testbench waited without a bound for WUP to fall and for the reference model to return to listening, so a controller stuck awake hung it. Both waits now end after 2000 periods and count a failure.
 
 - A `.control` block cannot read `.param` values, so the start-up bench repeats the ramp end and tone onset as numbers.
 - ngspice's `.ic` does not take expressions such as `{vdd}`, so the idle bench forces its flops with numbers.
