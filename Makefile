@@ -58,6 +58,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all test
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

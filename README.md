@@ -35,11 +35,40 @@ WUP on the first edge and releases it after a programmable silence.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/virlo.toml` on the tree of commit
+d8af14b (2026-12-22), on the schematics with estimated wire loads (no block is drawn yet).
+Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with five mismatch
+samples at tt where a row asks for them.
 
-Every figure above comes from the schematics (no block is drawn yet), with the run named
-beside it. Rows not met, and every part not built yet, are listed in signoff/pending, which
-`signoff run` prints.
+| Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Whole chain works (function) | 1 | 1 | 1 | 1 | met |
+| Latency, 1 mV tone to WUP | 2 ms | 0.16 ms | 0.16 ms | 0.19 ms | met |
+| Latency with the tone on at switch release | 2 ms | 0.50 ms | 1.26 ms | 0.53 ms | met (own row) |
+| ARMED after EN | 3 ms | 1.28 ms | 1.28 ms | 1.28 ms | met |
+| Silence after ARMED with no WUP | 2 ms | 2.71 ms | 2.71 ms | 2.71 ms | met, also in 5 samples |
+| Silence after the fall at the shortest hold | 2 ms | 4.81 ms | 4.81 ms | 4.81 ms | met, also in 5 samples |
+| Trimmed threshold at the corner | 150 to 450 uV | 393 uV | 402 uV | 421 uV | met; samples 266 to 367 uV |
+| Trimmed threshold at 0 C | 150 to 450 uV | 235 uV | 402 uV | 275 uV | met; samples 247 to 424 uV |
+| Trimmed threshold at 70 C | 150 to 450 uV | 401 uV | 406 uV | 421 uV | missed in sample 4 (481 uV) |
+| Untrimmed threshold, code 5 | recorded | 302 uV | | | |
+| Input noise, 600 Hz to 2 kHz | 5 uVrms | 4.03 | 3.77 | 4.55 | met |
+| AMP2 phase margin | 60 deg | 83 | 82 | 90 | met |
+| AMP2 and OA CMFB phase margins | 45 deg | 69, 102 | 69, 112 | 71, 93 | met |
+| Power-up with EN high: ARMED, latency | 3 ms, 2 ms | 0.84, 0.17 ms | 0.99, 0.14 ms | 0.74, 0.20 ms | met |
+| Asleep current | 3.0 uA | no figure | | | open, see signoff/pending |
+| Trim step, span | 1.6 dB, 12 dB | 1.43, 12.7 | 1.45, 12.7 | 1.37, 12.8 | met; sample 2 step 1.72 dB |
+| Chain gain drift, 27 C to corner | 1 dB | 0 | +0.20 | -2.03 | missed at ff (own row) |
+| Controller bench failures, checks | 0, 1000 | 0, 94818 | | | met |
+| Controller slack, slow and fast | 0 ns | setup 24412, hold 0.18 (slow); hold 0.10 (fast) | | | met, 0 route violations |
+
+Simulation time (DR-9), from the same run with eight benches sharing the machine:
+`chain` takes 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt (4.0 for
+`chain` alone), against a budget of 3. The whole `signoff run` took 18 min 41 s of wall
+time and 88 CPU minutes on 8 cores; the pytest cases and the build add under a minute.
+
+Rows not met, and every part not built yet, are listed in signoff/pending, which
+`make check` prints before it runs `signoff run`.
 
 ## Getting started
 

@@ -67,6 +67,11 @@ Where a figure is quoted, the run that showed it is named.
 - Seen: the old cross-coupled load (W = 1.03) stopped the trip bench at ss with a model error ("Pclm not positive").
 - Fix: all four loads are W = 1, with the diodes at L = 8.4 against L = 8 for the cross pair to set the hysteresis.
 
+## Controller as kit cells miscounts in the idle bench
+
+- Seen: in the idle bench at tt the controller's phase counter stepped 6 to 5, 18 to 17 and 31 to 1, so SETTLE_SF never opened and ARMED never rose within 2.5 ms. Smaller time steps (1 us) and a tighter reltol did not cure it. An earlier run of the same netlist armed at 1.12 ms instead of about 1.32 ms, so it was already wrong then.
+- Cause: not found yet. The synthesised Verilog has not been simulated at gate level, so a fault of the SPICE writer (pin order of some cell) and a fault of the transient are both still open. The row stays in signoff/pending.
+
 ## Bench set-up faults
 
 - The controller's testbench waited without a bound for WUP to fall and for the reference model to return to listening, so a controller stuck awake hung it. Both waits now end after 2000 periods and count a failure.
