@@ -62,13 +62,28 @@ samples at tt where a row asks for them.
 | Controller bench failures, checks | 0, 1000 | 0, 94818 | | | met |
 | Controller slack, slow and fast | 0 ns | setup 24412, hold 0.18 (slow); hold 0.10 (fast) | | | met, 0 route violations |
 
-Simulation time (DR-9), from the same run with eight benches sharing the machine:
-`chain` takes 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt (4.0 for
-`chain` alone), against a budget of 3. The whole `signoff run` took 18 min 41 s of wall
-time and 88 CPU minutes on 8 cores; the pytest cases and the build add under a minute.
+Simulation time (DR-9): in the run above, with eight benches sharing the machine, `chain`
+took 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt; in the CI run below
+they took 4.4 and 4.4. The budget is 3. `.ci/run` on a clean clone of commit c302958, with
+an empty HOME, took 12 min 19 s of wall time and 80 CPU minutes on 8 cores, and ended
+SIGNOFF OPEN.
 
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.
+
+## Production trim
+
+The threshold is trimmed once on the tester at 27 C and 1.8 V with a 300 uV peak, 1 kHz
+tone at the MEMS node. Each trial must be run as follows, and both the `chain` and `trim`
+benches run it so:
+
+1. With the tone off, raise EN and wait for ARMED.
+2. Start the tone, and read WUP over the next 2 ms.
+3. Stop the tone and lower EN before the next trial.
+
+The four trials set the code bits from the top down, and a bit is kept when the part still
+wakes. A tone left on while EN is pulsed would be stored as offset when AMP2's settle switch
+opens, at a random phase, and the search would end near code 0 or code 15.
 
 ## Getting started
 
