@@ -63,7 +63,7 @@ samples at tt where a row asks for them.
 | Controller slack, slow and fast | 0 ns | setup 24412, hold 0.18 (slow); hold 0.10 (fast) | | | met, 0 route violations |
 
 Simulation time (DR-9): in the run above, with eight benches sharing the machine, `chain`
-took 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt; in the CI run below
+took 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt; in the CI run
 they took 4.4 and 4.4. The budget is 3. `.ci/run` on a clean clone of commit c302958, with
 an empty HOME, took 12 min 19 s of wall time and 80 CPU minutes on 8 cores, and ended
 SIGNOFF OPEN.
