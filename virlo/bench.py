@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -224,3 +225,18 @@ def trim_code(setup, target=300e-6):
     from .search import search_code
     code, _ = search_code(lambda candidate: tester.wakes(candidate, target))
     return code, tester.ratio
+
+
+# COMMAND BENCHES
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_command(main, label):
+    """Run a bench's main, turning a simulation failure into a message and exit 1."""
+    try:
+        sys.exit(main())
+    except SpiceError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,7 @@
 """Whole-chain bench: tester trim, then enable, silence, a burst and silence again."""
 
-import sys
-
 from . import waves
-from .bench import CLOCK_PERIOD, ENABLE_AT, Setup, events, simulate, trim_code
-from .spice import SpiceError
+from .bench import CLOCK_PERIOD, ENABLE_AT, Setup, events, simulate, trim_code, report, run_command
 
 BURST_AT = 4.0e-3
 BURST_LENGTH = 2.0e-3
@@ -60,16 +57,11 @@ def main():
     figures = chain_figures(found, ENABLE_AT, BURST_AT, burst_end, stop)
     figures["code"] = code
     figures["cpu_s_per_ms"] = setup.cpu_seconds / (setup.simulated * 1e3)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     for name in ["wup", "armed"]:
         print(f"# {name} edges: " + " ".join(f"{t * 1e3:.4f}{'+' if d > 0 else '-'}" for t, d in found[name]))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"chain: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "chain")

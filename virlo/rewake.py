@@ -1,9 +1,7 @@
 """Wake again with the tone already present when the settle switches open."""
 
-import sys
-
 from . import waves
-from .bench import CLOCK_PERIOD, Setup, events, simulate, trim_code
+from .bench import CLOCK_PERIOD, Setup, events, simulate, trim_code, report, run_command
 from .spice import SpiceError
 
 FIRST_AT = 4.0e-3
@@ -46,14 +44,9 @@ def main():
                     [(FIRST_AT, first_end, source), (second_at, stop, source)], stop)
     figures = rewake_figures(events(data, setup.vdd), first_end, second_at)
     figures["code"] = code
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"rewake: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "rewake")

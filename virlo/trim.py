@@ -1,9 +1,6 @@
 """Trim bench: tester code search, then thresholds at the corner, cold and hot."""
 
-import sys
-
-from .bench import Setup, Tester, trim_code
-from .spice import SpiceError
+from .bench import Setup, Tester, trim_code, report, run_command
 
 COLD, HOT = 0.0, 70.0
 NOMINAL_CODE = 5
@@ -21,14 +18,9 @@ def main():
             figures[name] = Tester(setup, name.split("_")[1], temp, setup.vdd, ratio).threshold(code) * 1e6
     figures["untrimmed_uv"] = Tester(setup, "untrimmed", setup.temp, setup.vdd, ratio).threshold(NOMINAL_CODE) * 1e6
     figures["cpu_s_per_ms"] = setup.cpu_seconds / (setup.simulated * 1e3)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "trim")
