@@ -37,8 +37,8 @@ may still miss its limit; signoff/pending lists every such row.
        is in the noise budget.
      - gain bench at tt, ss and ff (own rows mems_corner, oa_corner, amp2_corner,
        gain_drift); trim and noise benches at ff. Every corner bound is met, but the chain's
-       1 kHz gain at ff 70 C is 2.03 dB under its 27 C value, because the weak-inversion OA
-       gain falls as 1/T. This stays open in signoff/pending.
+       1 kHz gain at ff 70 C is 2.03 dB under its 27 C value (signoff run on commit d8af14b,
+       schematic), because the weak-inversion OA gain falls as 1/T. This stays open in signoff/pending.
      - yes
    * - DR-3
      - A weak-inversion comparator cannot reach a 60 to 240 mV threshold span linearly;
@@ -137,15 +137,16 @@ These departures from the plan were made while building, each for the reason giv
   controller captures edges of both.
 - The follower's settle switches are PMOS devices in the well of the node they bias (VB_SF
   for MEMS, VREF for the source filter). An NMOS switch to VSS leaked enough to drift the
-  MEMS node into a false wake (doc/failures.md).
+  MEMS node into a false wake (Design failures, "MEMS node drifted after the follower's switch opened").
 - AMP2 has a weak pull on both first-stage outputs during every settle window, because the
   OTA can latch with its outputs and inputs at VSS.
 - The comparator's trim DAC uses one W = 0.5, L = 20 device for each half LSB, weighted with
   the kit's device multiplier, on a pedestal of 5.5 LSB. With 5 LSB the first step was
-  1.62 dB, over the 1.6 dB step budget.
+  1.62 dB (trip bench, tt, schematic), over the 1.6 dB step budget.
 - The OA inverters use an LVT NMOS (W = 32, L = 0.6) against an LVT PMOS (W = 32, L = 1.5),
   behind 8 pF coupling capacitors, and the follower is W = 160, L = 0.5. With the first sizes
-  the chain gain was 46 dB and the input noise about 15 uVrms, nearly all of it flicker noise
+  the chain gain was 46 dB (gain bench, tt, schematic) and the input noise about 15 uVrms
+  (diagnostic .noise run, Design failures, "Input noise three times the limit"), nearly all of it flicker noise
   of the OA's NMOS. The LVT NMOS has about a fifth of the standard device's flicker noise
   for the same area in this PDK.
 - Every transistor carries its diffusion squares (nrd, nrs of 0.29 / W). With zero the

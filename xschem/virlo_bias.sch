@@ -33,6 +33,7 @@ C {lab_pin.sym} -20 -600 0 0 {name=l24 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -600 0 1 {name=l25 sig_type=std_logic lab=VDD}
 T {slow inverter, L=0.5 keeps leakage low} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MENN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the EN inverter, minimum width} -60 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -530 0 1 {name=l26 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 -470 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -500 0 0 {name=l28 sig_type=std_logic lab=EN}
@@ -107,11 +108,13 @@ C {lab_pin.sym} 1580 -600 0 0 {name=l70 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1620 -600 0 1 {name=l71 sig_type=std_logic lab=VDD}
 T {four equal diodes give VDD/2; own wells, bulk at source} 1660 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MC2 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {second diode of the string, same size as MC1} 1540 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -480 0 1 {name=l72 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1620 -420 0 1 {name=l73 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1580 -450 0 0 {name=l74 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1620 -450 0 1 {name=l75 sig_type=std_logic lab=C1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MC3 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {third diode of the string, same size as MC1} 1540 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -330 0 1 {name=l76 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1620 -270 0 1 {name=l77 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 1580 -300 0 0 {name=l78 sig_type=std_logic lab=C3}
@@ -150,21 +153,25 @@ C {lab_pin.sym} 2450 -480 0 1 {name=l98 sig_type=std_logic lab=OKX}
 C {lab_pin.sym} 2450 -420 0 1 {name=l99 sig_type=std_logic lab=VSS}
 T {about 0.2 pF, delays BIAS_OK by some 15 us} 2490 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MOI1P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {first buffer, L = 0.5 limits the crowbar current while OKX rises slowly} 2140 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -130 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -70 0 1 {name=l101 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 2180 -100 0 0 {name=l102 sig_type=std_logic lab=OKX}
 C {lab_pin.sym} 2220 -100 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MOI1N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the first buffer, L = 0.5 as its PMOS} 2140 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -30 0 1 {name=l104 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 2220 30 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 0 0 0 {name=l106 sig_type=std_logic lab=OKX}
 C {lab_pin.sym} 2220 0 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 150 0 0 {name=MOI2P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {second buffer, restores BIAS_OK to the rails} 2140 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 120 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 180 0 1 {name=l109 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 2180 150 0 0 {name=l110 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 2220 150 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MOI2N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the second buffer} 2140 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 220 0 1 {name=l112 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 2220 280 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 250 0 0 {name=l114 sig_type=std_logic lab=OKB}
@@ -177,76 +184,91 @@ C {lab_pin.sym} -20 400 0 0 {name=l118 sig_type=std_logic lab=SETTLE_SF}
 C {lab_pin.sym} 20 400 0 1 {name=l119 sig_type=std_logic lab=VDD}
 T {L=0.5 slows edges and cuts leakage} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MD0AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} -60 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 1 {name=l120 sig_type=std_logic lab=SW_SFB}
 C {lab_pin.sym} 20 530 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l122 sig_type=std_logic lab=SETTLE_SF}
 C {lab_pin.sym} 20 500 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MD0BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {second inverter gives the true switch drive, same size as the first} -60 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 620 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 680 0 1 {name=l125 sig_type=std_logic lab=SW_SF}
 C {lab_pin.sym} -20 650 0 0 {name=l126 sig_type=std_logic lab=SW_SFB}
 C {lab_pin.sym} 20 650 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MD0BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the second inverter} -60 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 720 0 1 {name=l128 sig_type=std_logic lab=SW_SF}
 C {lab_pin.sym} 20 780 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 750 0 0 {name=l130 sig_type=std_logic lab=SW_SFB}
 C {lab_pin.sym} 20 750 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MD1AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {first driver inverter, L = 0.5 slows edges and cuts leakage} 340 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 370 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 430 0 1 {name=l133 sig_type=std_logic lab=SW_OAB}
 C {lab_pin.sym} 380 400 0 0 {name=l134 sig_type=std_logic lab=SETTLE_OA}
 C {lab_pin.sym} 420 400 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MD1AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 340 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 470 0 1 {name=l136 sig_type=std_logic lab=SW_OAB}
 C {lab_pin.sym} 420 530 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 500 0 0 {name=l138 sig_type=std_logic lab=SETTLE_OA}
 C {lab_pin.sym} 420 500 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MD1BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {second inverter gives the true switch drive, same size as the first} 340 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 620 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 680 0 1 {name=l141 sig_type=std_logic lab=SW_OA}
 C {lab_pin.sym} 380 650 0 0 {name=l142 sig_type=std_logic lab=SW_OAB}
 C {lab_pin.sym} 420 650 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MD1BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the second inverter} 340 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 720 0 1 {name=l144 sig_type=std_logic lab=SW_OA}
 C {lab_pin.sym} 420 780 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 750 0 0 {name=l146 sig_type=std_logic lab=SW_OAB}
 C {lab_pin.sym} 420 750 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MD2AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {first driver inverter, L = 0.5 slows edges and cuts leakage} 740 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 1 {name=l148 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 430 0 1 {name=l149 sig_type=std_logic lab=SW_AMP2B}
 C {lab_pin.sym} 780 400 0 0 {name=l150 sig_type=std_logic lab=SETTLE_AMP2}
 C {lab_pin.sym} 820 400 0 1 {name=l151 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MD2AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 740 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 470 0 1 {name=l152 sig_type=std_logic lab=SW_AMP2B}
 C {lab_pin.sym} 820 530 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 500 0 0 {name=l154 sig_type=std_logic lab=SETTLE_AMP2}
 C {lab_pin.sym} 820 500 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MD2BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {second inverter gives the true switch drive, same size as the first} 740 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 620 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 680 0 1 {name=l157 sig_type=std_logic lab=SW_AMP2}
 C {lab_pin.sym} 780 650 0 0 {name=l158 sig_type=std_logic lab=SW_AMP2B}
 C {lab_pin.sym} 820 650 0 1 {name=l159 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MD2BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the second inverter} 740 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 720 0 1 {name=l160 sig_type=std_logic lab=SW_AMP2}
 C {lab_pin.sym} 820 780 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 750 0 0 {name=l162 sig_type=std_logic lab=SW_AMP2B}
 C {lab_pin.sym} 820 750 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MD3AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {first driver inverter, L = 0.5 slows edges and cuts leakage} 1140 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 370 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 430 0 1 {name=l165 sig_type=std_logic lab=NPB}
 C {lab_pin.sym} 1180 400 0 0 {name=l166 sig_type=std_logic lab=NORMAL}
 C {lab_pin.sym} 1220 400 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MD3AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 1140 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 470 0 1 {name=l168 sig_type=std_logic lab=NPB}
 C {lab_pin.sym} 1220 530 0 1 {name=l169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 500 0 0 {name=l170 sig_type=std_logic lab=NORMAL}
 C {lab_pin.sym} 1220 500 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=MD3BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {second inverter gives the true switch drive, same size as the first} 1140 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 620 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 680 0 1 {name=l173 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 1180 650 0 0 {name=l174 sig_type=std_logic lab=NPB}
 C {lab_pin.sym} 1220 650 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MD3BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {NMOS half of the second inverter} 1140 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 720 0 1 {name=l176 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 1220 780 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 750 0 0 {name=l178 sig_type=std_logic lab=NPB}

@@ -8,24 +8,28 @@ Where a figure is quoted, the run that showed it is named.
 - Seen: in a whole-macro transient at tt, MEMS fell at about 0.45 mV/ms after SETTLE_SF opened. The chain gain turned this into a false comparator edge 0.4 ms after ARMED.
 - Cause: the settle switch across the MEMS pseudo-resistor was an NMOS, so its drain junction (with the simulator's gmin in parallel, 1 pS) pulled MEMS towards VSS. The operating point of the follower alone put MEMS 180 mV below VB_SF, and the pseudo-resistor only lets the node relax towards that point over about a second.
 - Fix: the switch is a PMOS in the VB_SF well, so its junction on MEMS sits at zero bias. The operating point now puts MEMS on VB_SF to within 0.1 mV.
+- Run: whole-macro transients in ngspice with the sign-off tool's tt header, and an operating point of the follower alone, on the schematics of commit d18523b with the change under test (2026-12-22).
 
 ## Follower output drifted after release
 
 - Seen: with MEMS fixed, SFOUT still rose 0.2 mV/ms after release, and the OA outputs ramped apart at about 10 mV/ms.
 - Cause: the same fault on the filter node VREF_F of the follower's current source, whose switch was also an NMOS to VSS. The source current crept, and SFOUT with it.
 - Fix: a PMOS switch in the VREF well. The outputs of the OA and AMP2 then held within 0.1 mV over 2.7 ms of silence.
+- Run: the same whole-macro transients at tt (2026-12-22, schematic).
 
 ## AMP2 latched with its outputs at VSS
 
 - Seen: in one whole-macro transient at tt (an operating point that fell back to a transient start) and in mismatch sample 4 of the chain bench, AP and AN sat near 0 V and no trial woke at any code.
 - Cause: the two-stage OTA has a second stable state. With the outputs at VSS the settle switches hold the inputs at VSS, so the NMOS input pair and the tail are off, X1 and X2 float high and the PMOS second stage stays off. The CMFB cannot help, because its sense pairs are off too.
 - Fix: during every settle window a 5 nA sink (NMOS at VBN, L = 20) pulls X1 and X2 through small switches. Sample 4 then started normally.
+- Run: `signoff sim signoff/virlo.toml chain --corner tt`, mismatch sample 4, on the tree that became commit c6258e3 (2026-12-22, schematic); its first search trial rerun alone in ngspice with and without the fix.
 
 ## Tone amplitude at MEMS read wrongly after a wake
 
 - Seen: the trim search printed 2.3 mV at MEMS for a 0.3 mV tone, scaled the next source by that figure, and the chain then played its burst at about 0.13 mV and never woke.
 - Cause: NORMAL rises with WUP and the follower's gate capacitance steps MEMS by about 8 mV (tt). The least-squares fit of sine, cosine, offset and slope took part of the step as tone.
 - Fix: the fit has a step term at every WUP rise, its window ends at the first WUP fall (where the MEMS switch closes), and the waveform is resampled onto a uniform grid first.
+- Run: `signoff sim signoff/virlo.toml chain --corner tt`, its trials.txt, on the tree that became commit c6258e3 (2026-12-22, schematic).
 
 ## Input noise three times the limit
 
@@ -33,49 +37,58 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the budget left flicker noise out, and the OA's NMOS had 4 um2 of gate.
 - Fix: LVT devices in the OA (NMOS W = 32, L = 0.6; PMOS W = 32, L = 1.5), 8 pF coupling capacitors so that the larger gates cost only 0.5 dB, and a W = 160, L = 0.5 follower. The noise bench gives 4.03, 3.77 and 4.55 uVrms at tt, ss and ff.
 - Still open: the ff figure leaves 0.45 uV against the 0.5 uV margin of the noise budget, and the OA's gain now falls 2.03 dB from 27 C to 70 C at ff.
+- Run: the 15 uVrms is from a diagnostic .noise run with a copy of the PDK's FET models set to tnoimod = 0 (not a sign-off figure, schematic). The fixed figures are from `signoff run signoff/virlo.toml` on commit d8af14b (2026-12-22, schematic).
 
 ## Noise analysis on a dead operating point
 
 - Seen: the noise bench printed 0.43 uVrms with AMP2 as 99.9% of it. The gain inside the noise analysis was 2.7e-4 against 88 in the AC analysis.
 - Cause: with nrd = nrs = 0 on every device, the kit's models (tnoimod = 1) add 1 kS drain and source resistors in a noise analysis only. Next to the 1e-13 S pseudo-resistor nodes the matrix is ill-conditioned, the noise analysis's own operating point fails, and ngspice falls back to a transient start without an error.
 - Fix: every device carries its diffusion squares (0.29 / W). The noise script also refuses a run whose log shows a fallback, and compares the gain inside the noise analysis with the AC gain.
+- Run: `signoff sim signoff/virlo.toml noise --corner tt` on commit c6258e3 (2026-12-22, schematic).
 
 ## Start-up bench stopped at the comparator's pedestal node
 
 - Seen: the start-up bench stopped with a time step too small on the comparator's pedestal switch node at 3.6 us into the ramp (tt), and ran into its time limit at ff.
 - Fix: after the follower and OA were resized and every device was given its diffusion squares, all three corners ran in about a minute. Which of the two changes cured it was not isolated.
+- Run: the first whole `signoff run signoff/virlo.toml`, on the tree of commit c6258e3 with later changes (2026-12-22, schematic); the fixed runs are `signoff sim signoff/virlo.toml startup` at tt, ss and ff on the tree that became d8af14b.
 
 ## Block benches at ss on a lost operating point
 
 - The stability bench at ss read its margins on a dead AMP2 (closed-loop gain -3.3 dB at 1 kHz) because the open-switch operating point was lost at gmin = 1e-15. It runs at gmin = 1e-14 and prints its margins only when AMP2's closed-loop gain is within 1 dB of 6 dB.
 - The noise bench uses gmin = 1e-14 for the same reason at ss.
+- Run: `signoff sim signoff/virlo.toml stab --corner ss` and `noise --corner ss` on the tree that became commit d8af14b (2026-12-22, schematic).
 
 ## Chain gain 6 dB above plan
 
 - Seen: the gain bench at tt gave 40.2 dB for the OA and 46 dB for the chain, so the trim search ended at code 13 to 14 of 15.
 - Cause: the inverters of the OA had L = 2, and the weak-inversion gain grows with L.
 - Fix: L = 1 with twice the width (same area for flicker noise). The OA gives 35.3 dB and the chain 41.2 dB at tt.
+- Run: `signoff sim signoff/virlo.toml gain --corner tt` on the tree that became commit c6258e3 (2026-12-22, schematic). The OA was resized again later for noise (see above).
 
 ## Simulation time of the whole macro over budget
 
 - Seen: 6 to 10 CPU seconds per simulated millisecond for the chain netlist, against a budget of 3.
 - Cause: each comparator's trim DAC was built from units of four series L = 18 devices, about 100 transistors per comparator.
 - Fix: one W = 0.5, L = 20 device per half LSB, weighted by the kit's device multiplier, with a local reference, so a comparator has 27 transistors. One comparator alone fell from 0.43 s to 0.11 s of analysis per 2 ms simulated.
+- Run: the chain bench's cpu_s_per_ms at tt on the schematics of commit d18523b, and one comparator alone in a 2 ms ngspice transient before and after the change (2026-12-22).
 
 ## Comparator loads outside the model at ss
 
 - Seen: the old cross-coupled load (W = 1.03) stopped the trip bench at ss with a model error ("Pclm not positive").
 - Fix: all four loads are W = 1, with the diodes at L = 8.4 against L = 8 for the cross pair to set the hysteresis.
+- Run: `signoff sim signoff/virlo.toml trip --corner ss` on the comparator of commit d18523b (2026-12-22, schematic).
 
 ## Controller as kit cells miscounts in the idle bench
 
 - Seen: in the idle bench at tt the controller's phase counter stepped 6 to 5, 18 to 17 and 31 to 1, so SETTLE_SF never opened and ARMED never rose within 2.5 ms. Smaller time steps (1 us) and a tighter reltol did not cure it. An earlier run of the same netlist armed at 1.12 ms instead of about 1.32 ms, so it was already wrong then.
 - Cause: not found yet. The synthesised Verilog has not been simulated at gate level, so a fault of the SPICE writer (pin order of some cell) and a fault of the transient are both still open. The row stays in signoff/pending.
+- Run: `signoff run signoff/virlo.toml` on commit d8af14b, idle bench at tt, and its deck rerun in ngspice with the flop outputs written out (2026-12-22, schematic with the controller as PDK cells).
 
 ## Bench set-up faults
 
+- The first stability bench read the AMP2 differential margin by injecting at a transistor drain, and gave 30 degrees where a true loop break in the feedback capacitors gives 83 (tt). It now breaks the loop in both Cf branches with Middlebrook's double injection, checked against a split copy of the netlist to 0.01 degrees (`signoff sim signoff/virlo.toml stab`, tree of commit c6258e3).
+- The first trip bench's edge times were its 2 us time step and its hysteresis included the ramp delay. It now measures the edges in a separate slow crossing at code 5.
 - The controller's testbench waited without a bound for WUP to fall and for the reference model to return to listening, so a controller stuck awake hung it. Both waits now end after 2000 periods and count a failure.
-
 - A `.control` block cannot read `.param` values, so the start-up bench repeats the ramp end and tone onset as numbers.
 - ngspice's `.ic` does not take expressions such as `{vdd}`, so the idle bench forces its flops with numbers.
 - The sign-off tool runs ngspice with `ngbehavior=hsa`. Development runs without it gave different mismatch results, which hid the AMP2 latch above.
