@@ -8,7 +8,15 @@ xref MREF MREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 
 xout IBIAS MREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* PIN DRIVER
+* PIN DRIVERS
+* A board logic output with its source resistance and the pin and trace capacitance.
+.subckt board_drive IN OUT
+rdrive IN OUT 1k
+cpin OUT 0 50f
+.ends
+
+* A kit buffer on the board's supply, for benches where the pins must follow a supply ramp
+* or the logic's own current is measured.
 .subckt board_pin IN OUT VDD VSS
 xbuf IN VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 .ends

@@ -52,3 +52,22 @@ def test_read_table_takes_the_first_column_as_scale(tmp_path):
     path.write_text(" frequency gain_mems\n 600 10\n 2000 12\n")
     table = spice.read_table(path, ["gain_mems"])
     assert table["time"] == [600.0, 2000.0]
+
+
+STOPPED_LOG = ("Circuit: bench\n6 : condition met: stop  when v(wup) > 0.9\n"
+               "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+
+
+def test_a_stop_that_was_asked_for_passes():
+    spice.check_log(STOPPED_LOG, stop_expected=True)
+
+
+def test_a_stop_that_was_not_asked_for_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(STOPPED_LOG)
+
+
+def test_a_real_failure_after_a_stop_still_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Circuit: bench\ndoAnalyses: Too many iterations without convergence\n"
+                        "tran simulation aborted\n", stop_expected=True)

@@ -1,5 +1,6 @@
 """Deck assembly and the tester's trial for the transistor benches."""
 
+import math
 import os
 import re
 import resource
@@ -8,13 +9,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import waves
-from .spice import ROOT, SpiceError, read_table, run
+from .search import bracket_threshold, search_code, step_db
+from .spice import ROOT, SpiceError, figures, read_table, run
 
 CLOCK_PERIOD = 1 / 32768
 TONE_HZ = 1e3
 ENABLE_AT = 10e-6
-EDGE = 5e-9
+EDGE = 20e-9
 SIGNALS = ["wup", "armed", "mems", "cmp0", "cmp1"]
+TRIM_TEMP, TRIM_VDD, TRIM_PEAK = 27.0, 1.8, 300e-6
 
 
 @dataclass
@@ -54,12 +57,13 @@ def header_at(setup, temp, vdd):
     return text
 
 
-def macro_text():
-    """Netlist levels above the leaf cells, the controller and the board."""
-    parts = []
-    for relative in ["spice/virlo_afe.sp", "spice/virlo.sp", "spice/virlo_ctrl_cosim.sp",
-                     "benches/board.sp"]:
-        parts.append((ROOT / relative).read_text().replace("$ROOT", str(ROOT)))
+def macro_text(top=True):
+    """Netlist levels above the leaf cells, with the controller and the board for a whole-macro run."""
+    names = ["spice/virlo_afe.sp"]
+    if top:
+        names += ["spice/virlo.sp", "spice/virlo_ctrl_cosim.sp"]
+    names.append("benches/board.sp")
+    parts = [(ROOT / name).read_text().replace("$ROOT", str(ROOT)) for name in names]
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     parts.append(f".include {cells}")
     return "\n".join(parts)
@@ -67,13 +71,13 @@ def macro_text():
 
 def tone_source(segments):
     """A B-source playing whole-cycle 1 kHz bursts: (start, stop, peak volts)."""
-    terms = [f"((time >= {start:.9g}) && (time < {stop:.9g}) ? {peak:.9g} * sin({2 * 3.141592653589793 * TONE_HZ:.9g} * (time - {start:.9g})) : 0)"
+    terms = [f"((time >= {start:.9g}) && (time < {stop:.9g}) ? {peak:.9g} * sin({2 * math.pi * TONE_HZ:.9g} * (time - {start:.9g})) : 0)"
              for start, stop, peak in segments]
     return "btone TONE 0 V = " + (" + ".join(terms) if terms else "0")
 
 
 def pin(name, source):
-    return f"v{name.lower()}_s {name}_S 0 {source}\nxpin_{name.lower()} {name}_S {name} VDD VSS board_pin"
+    return f"v{name.lower()}_s {name}_S 0 {source}\nxpin_{name.lower()} {name}_S {name} board_drive"
 
 
 def pwl_bits(name, bits, schedule, vdd):
@@ -93,7 +97,7 @@ def pwl_bits(name, bits, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table):
+def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake=False):
     high = vdd
     stimulus = "\n".join([
         "* SUPPLY",
@@ -115,10 +119,13 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table):
         "cwup WUP 0 50f",
         "carmed ARMED 0 50f",
     ])
+    # A trial ends at the first WUP rise, since nothing after it is read.
+    ending = [f"stop when v(WUP) > {vdd / 2:g}"] if stop_on_wake else []
     control = "\n".join([
         ".save v(WUP) v(ARMED) v(MEMS) v(xdut.CMP0) v(xdut.CMP1)",
         ".control",
         "set num_threads=1",
+        *ending,
         f"tran 0.5u {stop:.9g} 0 5u",
         "let wup = v(WUP)",
         "let armed = v(ARMED)",
@@ -136,16 +143,21 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table):
                       macro_text(), stimulus, control, ""])
 
 
-def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop):
+def charge(setup, before, simulated):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.cpu_seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    setup.simulated += simulated
+    setup.runs += 1
+
+
+def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop, stop_on_wake=False):
     """One transient of the whole macro; returns the sampled signals."""
     table = f"{name}.dat"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table), setup.folder, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.cpu_seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    setup.simulated += stop
-    setup.runs += 1
+    run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake), setup.folder, name,
+        stop_on_wake)
     data = read_table(setup.folder / table, SIGNALS)
+    charge(setup, before, data["time"][-1])
     (setup.folder / table).unlink()
     return data
 
@@ -155,22 +167,66 @@ def events(data, vdd):
     return {name: waves.edges(data["time"], data[name], level) for name in ["wup", "armed", "cmp0", "cmp1"]}
 
 
+# SOURCE TO MEMS DIVIDER
+def divider_deck(setup, temp, vdd):
+    """AC transfer from the microphone's source to MEMS at the asleep, armed operating point."""
+    return "\n".join([
+        "Virlo source to MEMS divider", header_at(setup, temp, vdd), setup.netlist.read_text(),
+        macro_text(top=False),
+        "vsupply VDD 0 {vdd}", "vss VSS 0 0", "xibias IBIAS VDD board_ibias",
+        "ven EN 0 {vdd}", "vsettle SETTLE 0 0", "vnormal NORMAL 0 0",
+        "vtrim3 TRIM3 0 0", "vtrim2 TRIM2 0 {vdd}", "vtrim1 TRIM1 0 0", "vtrim0 TRIM0 0 {vdd}",
+        "vtone TONE 0 dc 0 ac 1", "xmems TONE MEMS board_mems",
+        "xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0",
+        "+ SETTLE SETTLE SETTLE NORMAL BIAS_OK CMP1 CMP0 virlo_afe",
+        "csfout SFOUT 0 200f",
+        "* The pseudo-resistor nodes need a gmin far under the default; see the gain bench.",
+        ".option gmin=1e-15",
+        ".control", "set num_threads=1", "ac lin 1 1k 1k",
+        "let divider = mag(v(MEMS))", "print divider", ".endc", ".end", ""])
+
+
+def mems_divider(setup, temp, vdd):
+    """Peak at MEMS over the source's peak at 1 kHz, asleep and armed, at one temperature and supply."""
+    name = f"divider_{temp:g}c_{vdd:g}v".replace(".", "p")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = figures(run(divider_deck(setup, temp, vdd), setup.folder, name))
+    charge(setup, before, 0.0)
+    value = found.get("divider")
+    if value is None or not 0.5 < value < 1.0:
+        raise SpiceError(f"{name}: no plausible source to MEMS divider ({value})")
+    setup.note(f"{name}: {value:.6f} at T={temp:g} C VDD={vdd:g} V")
+    return value
+
+
 # TESTER TRIAL
-TRIAL_TONE_AT = 1.6e-3
+TRIAL_TONE_AT = 1.45e-3
 TRIAL_WINDOW = 2.0e-3
-TONE_FIT_FROM = 0.25e-3
-TONE_FIT_LENGTH = 1.0e-3
+FIT_BEFORE = 0.3e-3
+FIT_LEAST = 0.1e-3
+
+
+def tone_at_mems(data, onset, stop, frequency=TONE_HZ):
+    """Peak of a tone that starts at onset at phase zero, fitted on MEMS until stop.
+
+    The window begins FIT_BEFORE ahead of the onset, so the offset and drift are fixed by the
+    silence before it, and ends before the follower's mode step at WUP. None when the window
+    after the onset is shorter than FIT_LEAST.
+    """
+    if stop - onset < FIT_LEAST:
+        return None
+    return waves.onset_amplitude(data["time"], data["mems"], frequency, onset, stop, onset - FIT_BEFORE)
 
 
 def trial(setup, name, temp, vdd, code, peak_source, hold=5):
     """Enable in silence, wait for ARMED, play the tone for 2 ms, read WUP.
 
-    Returns (woke, tone peak at the MEMS node). The peak is None where WUP fell too soon
-    to fit the tone. A WUP before the tone or a late ARMED makes the trial void, which
-    stops the bench.
+    Returns (woke, tone peak at the MEMS node, or None where WUP rose too soon to fit it).
+    A WUP before the tone or a late ARMED makes the trial void, which stops the bench.
     """
     start, stop = TRIAL_TONE_AT, TRIAL_TONE_AT + TRIAL_WINDOW
-    data = simulate(setup, name, temp, vdd, code, [(0.0, hold)], [(start, stop, peak_source)], stop)
+    data = simulate(setup, name, temp, vdd, code, [(0.0, hold)], [(start, stop, peak_source)], stop,
+                    stop_on_wake=True)
     found = events(data, vdd)
     armed = waves.rises(found["armed"])
     if not armed or armed[0] > start:
@@ -179,58 +235,100 @@ def trial(setup, name, temp, vdd, code, peak_source, hold=5):
     early = [time for time in wakes if time < start]
     if early:
         raise SpiceError(f"{name}: WUP rose in silence at {early[0] * 1e3:.3f} ms")
-    woke = any(start <= time <= stop for time in wakes)
+    wake = waves.first_after(wakes, start, stop + 1e-9)
+    if wake is None and data["time"][-1] < stop * (1 - 1e-6):
+        raise SpiceError(f"{name}: the run stopped at {data['time'][-1] * 1e3:.3f} ms with no WUP")
+    peak = tone_at_mems(data, start, stop if wake is None else wake)
+    return wake is not None, peak, armed[0], wake
 
-    # The follower's mode change at WUP moves MEMS by a few millivolts, so each rise
-    # gets a step term. A fall closes the MEMS switch, which ends the window.
-    fall = waves.first_after(waves.falls(found["wup"]), start)
-    window_end = stop if fall is None else fall
-    peak = None
-    if window_end - start >= TONE_FIT_FROM + TONE_FIT_LENGTH:
-        peak = waves.tone_amplitude(data["time"], data["mems"], TONE_HZ, start + TONE_FIT_FROM,
-                                    window_end, steps=wakes)
-    shown = "none" if peak is None else f"{peak * 1e6:.2f} uV"
-    setup.note(f"{name}: T={temp:g} C VDD={vdd:g} V code={code} source={peak_source * 1e6:.2f} uV "
-               f"mems={shown} woke={int(woke)} armed={armed[0] * 1e3:.3f} ms")
-    return woke, peak
+
+@dataclass
+class Played:
+    name: str
+    code: int
+    wanted: float
+    source: float
+    woke: bool
+    measured: float = None
+
+    def error_db(self):
+        return None if self.measured is None else step_db(self.wanted, self.measured)
+
+    def line(self):
+        measured = "not fitted" if self.measured is None else \
+            f"{self.measured * 1e6:.2f} uV ({self.error_db():+.3f} dB)"
+        return (f"{self.name}: code {self.code}, wanted {self.wanted * 1e6:.2f} uV, source "
+                f"{self.source * 1e6:.2f} uV, at MEMS {measured}, woke {int(self.woke)}")
 
 
 class Tester:
-    """Trials at fixed conditions, with the source scaled to a peak at the MEMS node."""
+    """Trials at fixed conditions. The source is the wanted peak over a divider that was found
+    once for these conditions, and nothing a trial measures ever changes it."""
 
-    def __init__(self, setup, label, temp, vdd, ratio=1 / 1.32):
-        self.setup, self.label, self.temp, self.vdd, self.ratio = setup, label, temp, vdd, ratio
-        self.count = 0
-        self.measured = {}
+    def __init__(self, run_trial, divider, label, report=print):
+        self.run_trial, self.divider, self.label, self.report = run_trial, divider, label, report
+        self.played = []
 
     def wakes(self, code, peak_mems):
-        self.count += 1
-        source = peak_mems / self.ratio
-        woke, measured = trial(self.setup, f"{self.label}{self.count}", self.temp, self.vdd, code, source)
-        if measured is not None:
-            self.ratio = measured / source
-            self.measured[peak_mems] = measured
-        return woke
+        name = f"{self.label}{len(self.played) + 1}"
+        source = peak_mems / self.divider
+        woke, measured = self.run_trial(name, code, source)
+        played = Played(name, code, peak_mems, source, bool(woke), measured)
+        self.played.append(played)
+        self.report(played.line())
+        return played.woke
 
-    def threshold(self, code, low=100e-6, high=631e-6, steps=5):
-        """Lowest tone peak at the MEMS node that wakes, bisected to 0.5 dB."""
-        from .search import bisect_threshold
-        found, _ = bisect_threshold(lambda peak: self.wakes(code, peak), low, high, steps)
-        return self.measured.get(found, found)
+    def known(self, code):
+        return [(played.wanted, played.woke) for played in self.played if played.code == code]
+
+    def threshold(self, code, low, high):
+        """Lowest peak at MEMS that wakes, to 0.5 dB, from a guessed bracket."""
+        try:
+            found, _ = bracket_threshold(lambda peak: self.wakes(code, peak), low, high,
+                                         known=self.known(code))
+        except RuntimeError as error:
+            raise SpiceError(f"{self.label}: {error}")
+        return found
 
 
-def trim_code(setup, target=300e-6):
-    """Four trials at 27 C and 1.8 V, as the production tester runs them."""
-    tester = Tester(setup, "search", 27.0, 1.8)
-    from .search import search_code
+def trim_code(tester, target=TRIM_PEAK):
+    """Four trials, as the production tester runs them."""
     code, _ = search_code(lambda candidate: tester.wakes(candidate, target))
-    return code, tester.ratio
+    return code
+
+
+def transistor_tester(setup, label, temp, vdd):
+    """A tester on the whole macro in ngspice at one temperature and supply."""
+    def run_trial(name, code, source):
+        woke, peak, armed, wake = trial(setup, name, temp, vdd, code, source)
+        shown = "none" if wake is None else f"{wake * 1e3:.3f} ms"
+        setup.note(f"{name}: T={temp:g} C VDD={vdd:g} V code={code} source={source * 1e6:.2f} uV "
+                   f"mems={'none' if peak is None else f'{peak * 1e6:.2f} uV'} woke={int(woke)} "
+                   f"armed={armed * 1e3:.3f} ms wup={shown}")
+        return woke, peak
+    return Tester(run_trial, mems_divider(setup, temp, vdd), label, report=lambda line: print("# " + line))
+
+
+def amplitude_figures(testers, extra=()):
+    """Worst distance of any played tone from its wanted peak, and the trials that had no fit."""
+    played = [item for tester in testers for item in tester.played] + list(extra)
+    errors = [abs(item.error_db()) for item in played if item.measured is not None]
+    found = {"amplitude_unfitted": sum(1 for item in played if item.measured is None)}
+    if errors:
+        found["amplitude_error_db"] = max(errors)
+    return found
 
 
 # COMMAND BENCHES
-def report(figures):
-    for name, value in figures.items():
+def report(found):
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+def cpu_figures(setup):
+    if setup.simulated <= 0:
+        raise SpiceError("nothing was simulated")
+    return {"cpu_s": setup.cpu_seconds, "cpu_s_per_ms": setup.cpu_seconds / (setup.simulated * 1e3)}
 
 
 def run_command(main, label):

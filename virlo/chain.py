@@ -1,7 +1,9 @@
 """Whole-chain bench: tester trim, then enable, silence, a burst and silence again."""
 
 from . import waves
-from .bench import CLOCK_PERIOD, ENABLE_AT, Setup, events, simulate, trim_code, report, run_command
+from .bench import (CLOCK_PERIOD, ENABLE_AT, TRIM_TEMP, TRIM_VDD, Played, Setup, amplitude_figures,
+                    cpu_figures, events, mems_divider, report, run_command, simulate, tone_at_mems,
+                    transistor_tester, trim_code)
 
 BURST_AT = 4.0e-3
 BURST_LENGTH = 2.0e-3
@@ -47,16 +49,24 @@ def chain_figures(found, enable_at, burst_at, burst_end, stop):
 
 def main():
     setup = Setup.from_environment()
-    code, ratio = trim_code(setup)
+    search = transistor_tester(setup, "search", TRIM_TEMP, TRIM_VDD)
+    code = trim_code(search)
+
     burst_end = BURST_AT + BURST_LENGTH
     stop = burst_end + AFTER_FALL + 64 * CLOCK_PERIOD
     holds = [(0.0, 5), (burst_end, 0)]
-    data = simulate(setup, "chain", setup.temp, setup.vdd, code, holds,
-                    [(BURST_AT, burst_end, BURST_PEAK / ratio)], stop)
+    source = BURST_PEAK / mems_divider(setup, setup.temp, setup.vdd)
+    data = simulate(setup, "chain", setup.temp, setup.vdd, code, holds, [(BURST_AT, burst_end, source)], stop)
     found = events(data, setup.vdd)
     figures = chain_figures(found, ENABLE_AT, BURST_AT, burst_end, stop)
+
+    wake = waves.first_after(waves.rises(found["wup"]), BURST_AT)
+    burst = Played("burst", code, BURST_PEAK, source, wake is not None,
+                   tone_at_mems(data, BURST_AT, burst_end if wake is None else wake))
+    print("# " + burst.line())
+    figures.update(amplitude_figures([search], [burst]))
     figures["code"] = code
-    figures["cpu_s_per_ms"] = setup.cpu_seconds / (setup.simulated * 1e3)
+    figures.update(cpu_figures(setup))
     report(figures)
     for name in ["wup", "armed"]:
         print(f"# {name} edges: " + " ".join(f"{t * 1e3:.4f}{'+' if d > 0 else '-'}" for t, d in found[name]))

@@ -1,7 +1,8 @@
 """Wake again with the tone already present when the settle switches open."""
 
 from . import waves
-from .bench import CLOCK_PERIOD, Setup, events, simulate, trim_code, report, run_command
+from .bench import (CLOCK_PERIOD, TRIM_TEMP, TRIM_VDD, Setup, cpu_figures, events, mems_divider, report,
+                    run_command, simulate, transistor_tester, trim_code)
 from .spice import SpiceError
 
 FIRST_AT = 4.0e-3
@@ -34,16 +35,17 @@ def rewake_figures(found, first_end, second_at):
 
 def main():
     setup = Setup.from_environment()
-    code, ratio = trim_code(setup)
+    code = trim_code(transistor_tester(setup, "search", TRIM_TEMP, TRIM_VDD))
     first_end = FIRST_AT + FIRST_LENGTH
     second_at = first_end + SECOND_DELAY
     stop = second_at + SECOND_LENGTH
     holds = [(0.0, 5), (first_end, 0)]
-    source = PEAK / ratio
+    source = PEAK / mems_divider(setup, setup.temp, setup.vdd)
     data = simulate(setup, "rewake", setup.temp, setup.vdd, code, holds,
                     [(FIRST_AT, first_end, source), (second_at, stop, source)], stop)
     figures = rewake_figures(events(data, setup.vdd), first_end, second_at)
     figures["code"] = code
+    figures.update(cpu_figures(setup))
     report(figures)
     return 0
 

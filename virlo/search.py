@@ -20,24 +20,43 @@ def search_code(wakes, bits=4):
     return code, trials
 
 
-def bisect_threshold(wakes, low, high, steps=5):
-    """Bisect in dB between an amplitude assumed silent and one assumed to wake.
-
-    Returns the lowest amplitude seen to wake (or high, if none did) and the trials.
-    """
-    if not 0 < low < high:
-        raise ValueError("the bracket must be positive and ordered")
-    trials = []
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        woke = bool(wakes(middle))
-        trials.append((middle, woke))
-        if woke:
-            high = middle
-        else:
-            low = middle
-    return high, trials
-
-
 def step_db(low, high):
     return 20 * math.log10(high / low)
+
+
+def bracket_threshold(wakes, low, high, resolution_db=0.5, known=(), limit=10, reach_db=3.0):
+    """Lowest amplitude that wakes, bisected in dB until a silent amplitude lies within resolution_db.
+
+    low and high are a guess, not a promise: both ends of the final bracket are always seen,
+    so a guess that misses the threshold costs trials, never accuracy. known holds
+    (amplitude, woke) pairs from earlier trials at the same code and conditions. The search
+    gives up after limit trials of its own.
+    """
+    if not 0 < low < high:
+        raise ValueError("the guess must be positive and ordered")
+    silent = max((a for a, woke in known if not woke), default=None)
+    wake = min((a for a, woke in known if woke), default=None)
+    if silent is not None and wake is not None and silent >= wake:
+        raise ValueError("the known trials are not monotonic in amplitude")
+    trials = []
+    while True:
+        if silent is not None and wake is not None and step_db(silent, wake) <= resolution_db + 1e-9:
+            return wake, trials
+        if len(trials) >= limit:
+            raise RuntimeError(f"no threshold within {limit} trials (silent {silent}, wake {wake})")
+        if silent is not None and wake is not None:
+            amplitude = math.sqrt(silent * wake)
+        elif silent is None and wake is None:
+            amplitude = math.sqrt(low * high)
+        elif wake is None:
+            amplitude = high if high > silent else silent * 10 ** (reach_db / 20)
+        else:
+            amplitude = low if low < wake else wake / 10 ** (reach_db / 20)
+        woke = bool(wakes(amplitude))
+        trials.append((amplitude, woke))
+        if woke:
+            wake = amplitude if wake is None else min(wake, amplitude)
+        else:
+            silent = amplitude if silent is None else max(silent, amplitude)
+        if silent is not None and wake is not None and silent >= wake:
+            raise RuntimeError(f"the part woke at {wake:.4g} but not at {silent:.4g}")

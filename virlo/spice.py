@@ -27,7 +27,15 @@ def figures(text):
     return found
 
 
-def check_log(text):
+STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when .*\n(doAnalyses: Too many iterations without "
+                     r"convergence\s*\n)?(?:\s*\n)*tran simulation interrupted\s*$")
+
+
+def check_log(text, stop_expected=False):
+    """Refuse a log that shows a failure. ngspice reports a run ended by a 'stop when'
+    condition with a spurious iteration-limit line, which is dropped where a stop was asked for."""
+    if stop_expected:
+        text = STOPPED.sub("", text, count=1)
     match = FATAL.search(text)
     if match:
         start = text.rfind("\n", 0, match.start()) + 1
@@ -35,7 +43,7 @@ def check_log(text):
         raise SpiceError("ngspice: " + text[start:end if end > 0 else None].strip())
 
 
-def run(deck, folder, name, limit_steps=None):
+def run(deck, folder, name, stop_expected=False):
     """Write deck to folder/name.sp, run ngspice in batch mode, return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -50,7 +58,7 @@ def run(deck, folder, name, limit_steps=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {path}")
-    check_log(text)
+    check_log(text, stop_expected)
     return text
 
 

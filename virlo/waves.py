@@ -94,3 +94,31 @@ def _solve(matrix, vector):
                 factor = rows[r][column] / rows[column][column]
                 rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
     return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def onset_amplitude(times, values, frequency, onset, stop, start, sample=2e-6):
+    """Peak of a tone that starts at onset with zero phase, by least squares from start to stop.
+
+    The node is taken as an offset and a slope throughout, plus the tone from its onset. The
+    silence between start and onset fixes the offset, so a window that ends a fraction of a
+    period after the onset still gives the peak.
+    """
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    if not times[0] <= start < onset < stop <= times[-1]:
+        raise ValueError("the fit window lies outside the data or is out of order")
+    grid, samples = resample(times, values, start, stop, sample)
+    if len(grid) < 8:
+        raise ValueError("too few samples in the tone window")
+    omega = 2 * math.pi * frequency
+    basis = [lambda t: 1.0, lambda t: (t - onset) / (stop - start),
+             lambda t: math.sin(omega * (t - onset)) if t >= onset else 0.0]
+    normal = [[0.0] * 3 for _ in range(3)]
+    right = [0.0] * 3
+    for t, v in zip(grid, samples):
+        terms = [function(t) for function in basis]
+        for i in range(3):
+            right[i] += terms[i] * v
+            for j in range(3):
+                normal[i][j] += terms[i] * terms[j]
+    return abs(_solve(normal, right)[2])
