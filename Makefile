@@ -4,8 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := virlo_sf virlo_oa virlo_amp2 virlo_cmp virlo_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
@@ -13,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: all netlists rtl synth chain trim noise logic flow idle startup gain trip stab \
         layout pex falsewake crossings test check clean
 
-all: netlists rtl synth
+all: netlists rtl synth layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -49,8 +51,21 @@ logic: rtl
 flow:
 	$(PYTHON) benches/flow.py
 
+# DRAWN BLOCKS
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@! grep -n "^Error" build/layout/$*.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+pex: layout netlists
+	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
 # NOT BUILT YET
-layout pex falsewake crossings:
+falsewake crossings:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 # CHECKS

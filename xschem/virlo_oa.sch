@@ -298,24 +298,6 @@ C {lab_pin.sym} 600 -250 0 1 {name=l30 lab=VSS}
 N 570 -220 570 -200 {lab=VSS}
 C {lab_pin.sym} 570 -200 0 1 {name=l31 lab=VSS}
 
-T {WIRE LOADS} 2300 420 0 0 0.3 0.3 {}
-T {estimates for the schematic alone} 2300 450 0 0 0.2 0.2 {}
-C {capa.sym} 2320 540 0 0 {name=Cw_GA m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2320 510 0 0 {name=l32 lab=GA}
-C {lab_pin.sym} 2320 570 0 0 {name=l33 lab=VSS}
-C {capa.sym} 2400 540 0 0 {name=Cw_GB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 510 0 0 {name=l34 lab=GB}
-C {lab_pin.sym} 2400 570 0 0 {name=l35 lab=VSS}
-C {capa.sym} 2480 540 0 0 {name=Cw_OUTP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2480 510 0 0 {name=l36 lab=OUTP}
-C {lab_pin.sym} 2480 570 0 0 {name=l37 lab=VSS}
-C {capa.sym} 2560 540 0 0 {name=Cw_OUTN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 510 0 0 {name=l38 lab=OUTN}
-C {lab_pin.sym} 2560 570 0 0 {name=l39 lab=VSS}
-C {capa.sym} 2640 540 0 0 {name=Cw_VCMFB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2640 510 0 0 {name=l40 lab=VCMFB}
-C {lab_pin.sym} 2640 570 0 0 {name=l41 lab=VSS}
-
 C {lab_wire.sym} 840 -50 0 0 {name=w1 lab=GA}
 C {lab_wire.sym} 1960 -50 0 1 {name=w2 lab=GB}
 C {lab_wire.sym} 1400 -520 0 0 {name=w3 lab=VTOP}
