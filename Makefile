@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := virlo_sf virlo_oa virlo_amp2 virlo_cmp virlo_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(filter-out rows,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
@@ -54,7 +54,7 @@ flow:
 # DRAWN BLOCKS
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
