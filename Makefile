@@ -64,8 +64,17 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 pex: layout netlists
 	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
+# CROSSINGS
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES := gain stab trip startup
+crossings: all
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	done; done
+
 # NOT BUILT YET
-falsewake crossings:
+falsewake:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 # CHECKS

@@ -77,9 +77,9 @@ let amp2_peaking_db = amp2_closed_max_db - amp2_closed_db_1k
 echo "amp2_peaking_db = $&amp2_peaking_db"
 alter @vtone[acmag] = 0
 
-* A lost operating point leaves AMP2 far from its 6 dB, and its margins would be
-* read on a dead circuit, so they are printed only near 6 dB.
-let op_ok = abs(amp2_closed_db_1k - 6.02) lt 1
+* A lost operating point leaves AMP2 far from its 12 dB (Cin/Cf = 4), and its margins
+* would be read on a dead circuit, so they are printed only near 12 dB.
+let op_ok = abs(amp2_closed_db_1k - 12.04) lt 1
 set op_ok = "$&op_ok"
 if $op_ok = 0
   echo "stab: AMP2 gives $&amp2_closed_db_1k dB at 1 kHz, so the operating point is not the asleep one"

@@ -54,7 +54,7 @@ Where a figure is quoted, the run that showed it is named.
 
 ## Block benches at ss on a lost operating point
 
-- The stability bench at ss read its margins on a dead AMP2 (closed-loop gain -3.3 dB at 1 kHz) because the open-switch operating point was lost at gmin = 1e-15. It runs at gmin = 1e-14 and prints its margins only when AMP2's closed-loop gain is within 1 dB of 6 dB.
+- The stability bench at ss read its margins on a dead AMP2 (closed-loop gain -3.3 dB at 1 kHz) because the open-switch operating point was lost at gmin = 1e-15. It runs at gmin = 1e-14 and prints its margins only when AMP2's closed-loop gain is within 1 dB of its nominal value (12 dB since Cin/Cf = 4).
 - The noise bench uses gmin = 1e-14 for the same reason at ss.
 - Run: `signoff sim signoff/virlo.toml stab --corner ss` and `noise --corner ss` on the tree that became commit d8af14b (2026-12-22, schematic).
 
@@ -83,6 +83,13 @@ Where a figure is quoted, the run that showed it is named.
 - Seen: in the idle bench at tt the controller's phase counter stepped 6 to 5, 18 to 17 and 31 to 1, so SETTLE_SF never opened and ARMED never rose within 2.5 ms. Smaller time steps (1 us) and a tighter reltol did not cure it. An earlier run of the same netlist armed at 1.12 ms instead of about 1.32 ms, so it was already wrong then.
 - Cause: not found yet. The synthesised Verilog has not been simulated at gate level, so a fault of the SPICE writer (pin order of some cell) and a fault of the transient are both still open. The row stays in signoff/pending.
 - Run: `signoff run signoff/virlo.toml` on commit d8af14b, idle bench at tt, and its deck rerun in ngspice with the flop outputs written out (2026-12-22, schematic with the controller as PDK cells).
+
+## Gain bench at ss on a lost operating point
+
+- Seen: after the OA's gain-ratio change the gain bench at ss gave -2.3 dB for AMP2 and -7.8 dB for the chain at 0 C against 40.2 dB at 27 C. The log shows gmin and source stepping failing and a transient operating point in their place.
+- Cause: the open-switch point at ss 0 C is not found at gmin = 1e-15. The netlists from before the change failed the same way once the extracted OA was in, so the circuit change is not the cause.
+- Fix: the bench runs at gmin = 1e-14, as the stability and noise benches do. At ss it gives 28.33 dB for the OA, 12.03 dB for AMP2 and 40.12 dB for the chain, 0.07 dB under its 27 C value.
+- Run: `signoff sim signoff/virlo.toml gain --corner ss` before and after the change (2026-12-23, OA extracted, the rest schematic).
 
 ## Bench set-up faults
 
