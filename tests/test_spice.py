@@ -58,8 +58,10 @@ STOPPED_LOG = ("Circuit: bench\n6 : condition met: stop  when v(wup) > 0.9\n"
                "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
 
 
-def test_a_stop_that_was_asked_for_passes():
-    spice.check_log(STOPPED_LOG, stop_expected=True)
+@pytest.mark.parametrize("message", ["Too many iterations without convergence", "pause requested"])
+def test_a_stop_that_was_asked_for_passes(message):
+    spice.check_log(STOPPED_LOG.replace("Too many iterations without convergence", message),
+                    stop_expected=True)
 
 
 def test_a_stop_that_was_not_asked_for_fails():

@@ -60,3 +60,30 @@ def test_threshold_reuses_the_search_trials():
     found = tester.threshold(6, 300e-6 * 10 ** (-2 / 20), 300e-6)
     assert 270e-6 <= found <= 270e-6 * 10 ** (0.5 / 20)
     assert len(part.sources) == 4
+
+
+def divider_setup(tmp_path):
+    from virlo.bench import Setup
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    return Setup(header, netlist, tmp_path, 1.8, 27.0)
+
+
+@pytest.mark.parametrize("log, expected", [
+    ("Circuit: divider\ndivider = 7.6e-01\n", 0.76),
+    ("Note: Transient op started\nNote: Transient op finished successfully\ndivider = 7.1e-01\n", None),
+    ("Circuit: divider\n", None),
+    ("Circuit: divider\ndivider = 1.7e+00\n", None),
+])
+def test_the_divider_needs_a_true_operating_point(tmp_path, monkeypatch, log, expected):
+    from virlo import bench
+    from virlo.spice import SpiceError
+    monkeypatch.setattr(bench, "run", lambda deck, folder, name: log)
+    setup = divider_setup(tmp_path)
+    if expected is None:
+        with pytest.raises(SpiceError):
+            bench.mems_divider(setup, 0.0, 1.8)
+    else:
+        assert bench.mems_divider(setup, 0.0, 1.8) == pytest.approx(expected)

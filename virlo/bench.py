@@ -181,7 +181,7 @@ def divider_deck(setup, temp, vdd):
         "+ SETTLE SETTLE SETTLE NORMAL BIAS_OK CMP1 CMP0 virlo_afe",
         "csfout SFOUT 0 200f",
         "* The pseudo-resistor nodes need a gmin far under the default; see the gain bench.",
-        ".option gmin=1e-15",
+        ".option gmin=1e-14",
         ".control", "set num_threads=1", "ac lin 1 1k 1k",
         "let divider = mag(v(MEMS))", "print divider", ".endc", ".end", ""])
 
@@ -190,8 +190,11 @@ def mems_divider(setup, temp, vdd):
     """Peak at MEMS over the source's peak at 1 kHz, asleep and armed, at one temperature and supply."""
     name = f"divider_{temp:g}c_{vdd:g}v".replace(".", "p")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = figures(run(divider_deck(setup, temp, vdd), setup.folder, name))
+    log = run(divider_deck(setup, temp, vdd), setup.folder, name)
     charge(setup, before, 0.0)
+    if "transient op started" in log.lower():
+        raise SpiceError(f"{name}: the operating point was found only by a transient, so the divider is not the asleep one")
+    found = figures(log)
     value = found.get("divider")
     if value is None or not 0.5 < value < 1.0:
         raise SpiceError(f"{name}: no plausible source to MEMS divider ({value})")

@@ -27,13 +27,14 @@ def figures(text):
     return found
 
 
-STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when .*\n(doAnalyses: Too many iterations without "
-                     r"convergence\s*\n)?(?:\s*\n)*tran simulation interrupted\s*$")
+STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when .*\n(doAnalyses: (?:pause requested|Too many iterations "
+                     r"without convergence)\s*\n)?(?:\s*\n)*tran simulation interrupted\s*$")
 
 
 def check_log(text, stop_expected=False):
     """Refuse a log that shows a failure. ngspice reports a run ended by a 'stop when'
-    condition with a spurious iteration-limit line, which is dropped where a stop was asked for."""
+    condition with a 'pause requested' or a spurious iteration-limit line, which is dropped
+    where a stop was asked for."""
     if stop_expected:
         text = STOPPED.sub("", text, count=1)
     match = FATAL.search(text)
