@@ -1,11 +1,6 @@
 Virlo AMP2 and OA feedback loop phase margins, asleep and armed
-.include $ROOT/spice/virlo_afe.sp
-.include $ROOT/benches/board.sp
-.include build/xschem/virlo_sf.spice
-.include build/xschem/virlo_oa.spice
-.include build/xschem/virlo_amp2.spice
-.include build/xschem/virlo_cmp.spice
-.include build/xschem/virlo_bias.spice
+* The stability command bench fills in the devices that close the common-mode loops
+* ({oa_foot}, {amp2_load1}, {amp2_load2}), because an extracted cell names its devices anew.
 
 * SUPPLY AND BOARD
 vsupply VDD 0 {vdd}
@@ -59,9 +54,9 @@ set num_threads=1
 
 * TRANSCONDUCTANCES AT THE OPERATING POINT
 op
-let gm_foot = @m.xafe.xoa.xmf.msky130_fd_pr__nfet_01v8[gm]
-let gm_load1 = @m.xafe.xamp2.xm3.msky130_fd_pr__pfet_01v8[gm]
-let gm_load2 = @m.xafe.xamp2.xm4.msky130_fd_pr__pfet_01v8[gm]
+let gm_foot = @{oa_foot}[gm]
+let gm_load1 = @{amp2_load1}[gm]
+let gm_load2 = @{amp2_load2}[gm]
 set gm_foot = "$&gm_foot"
 set gm_load1 = "$&gm_load1"
 set gm_load2 = "$&gm_load2"

@@ -9,7 +9,6 @@ T {FIRST STAGE} -300 -480 0 0 0.3 0.3 {}
 T {SECOND STAGE} -760 -480 0 0 0.3 0.3 {}
 T {COMMON-MODE FEEDBACK} 880 -480 0 0 0.3 0.3 {}
 T {START-UP AID} -760 440 0 0 0.3 0.3 {}
-T {WIRE LOADS} 320 440 0 0 0.3 0.3 {}
 T {not connected in this cell} -1960 -768 0 0 0.2 0.2 {}
 C {iopin.sym} -800 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -800 300 0 1 {name=p2 lab=VSS}
@@ -293,35 +292,3 @@ C {lab_pin.sym} 20 720 0 0 {name=l69 lab=VSS}
 T {matches MKA} -10 630 0 1 0.2 0.2 {}
 T {matches MKSA; their mismatch leaves
 under 1 mV at the output} -10 750 0 1 0.2 0.2 {}
-
-T {wire-load estimates} 320 480 0 0 0.2 0.2 {}
-C {capa.sym} 340 600 0 0 {name=Cw_SP m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 340 570 340 540 {lab=SP}
-N 340 630 340 660 {lab=VSS}
-C {lab_pin.sym} 340 540 0 1 {name=l70 lab=SP}
-C {lab_pin.sym} 340 660 0 1 {name=l71 lab=VSS}
-C {capa.sym} 480 600 0 0 {name=Cw_SN m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 480 570 480 540 {lab=SN}
-N 480 630 480 660 {lab=VSS}
-C {lab_pin.sym} 480 540 0 1 {name=l72 lab=SN}
-C {lab_pin.sym} 480 660 0 1 {name=l73 lab=VSS}
-C {capa.sym} 620 600 0 0 {name=Cw_X1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 620 570 620 540 {lab=X1}
-N 620 630 620 660 {lab=VSS}
-C {lab_pin.sym} 620 540 0 1 {name=l74 lab=X1}
-C {lab_pin.sym} 620 660 0 1 {name=l75 lab=VSS}
-C {capa.sym} 760 600 0 0 {name=Cw_X2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 760 570 760 540 {lab=X2}
-N 760 630 760 660 {lab=VSS}
-C {lab_pin.sym} 760 540 0 1 {name=l76 lab=X2}
-C {lab_pin.sym} 760 660 0 1 {name=l77 lab=VSS}
-C {capa.sym} 900 600 0 0 {name=Cw_OUTP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N 900 570 900 540 {lab=OUTP}
-N 900 630 900 660 {lab=VSS}
-C {lab_pin.sym} 900 540 0 1 {name=l78 lab=OUTP}
-C {lab_pin.sym} 900 660 0 1 {name=l79 lab=VSS}
-C {capa.sym} 1040 600 0 0 {name=Cw_OUTN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N 1040 570 1040 540 {lab=OUTN}
-N 1040 630 1040 660 {lab=VSS}
-C {lab_pin.sym} 1040 540 0 1 {name=l80 lab=OUTN}
-C {lab_pin.sym} 1040 660 0 1 {name=l81 lab=VSS}
