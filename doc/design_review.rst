@@ -126,6 +126,158 @@ may still miss its limit; signoff/pending lists every such row.
      - logic bench (DR-7 cases)
      - yes
 
+Review of the first cut
+-----------------------
+
+The first cut, once built, was reviewed against the specification and its own benches.
+Each finding below is fixed in this tree unless its last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - RV-1
+     - The tester re-estimated the source-to-MEMS ratio after every trial from a fit of
+       the MEMS node, and the follower's mode step after a wake corrupted the fit. In the
+       chain bench at tt the trials ran at 301, 272 and 393 uV for a wanted 300 uV, so
+       code 6 was kept after waking at 393 uV, and every threshold figure of the first cut
+       inherited the error.
+     - serious
+     - The divider from the source to MEMS is taken once for each temperature and supply
+       from an AC analysis at the asleep, armed operating point, and refused if that point
+       was found only by a transient. The source of every trial is the wanted peak over
+       that divider. Each trial's peak at MEMS is fitted with a known onset phase from the
+       silence before the tone to the first WUP rise, and never changes the source.
+     - trim and chain benches print every trial's wanted and fitted peak and
+       amplitude_error_db (own rows trim_amplitude and chain_amplitude, at most 0.1 dB);
+       pytest cases with a fake part whose fit reads 30% high after a wake
+     - yes
+   * - RV-2
+     - The asleep current had no sign-off figure, because the idle bench's controller as
+       kit cells miscounted in its transient.
+     - fatal
+     - See Design failures, "Controller as kit cells miscounts in the idle bench".
+     - idle bench: i_asleep_ua with its analog and logic parts, i_disabled_ua
+     - yes
+   * - RV-3
+     - Copies made with m share one mismatch draw, so weighted arrays (the trim DAC, the
+       pedestal, the bias mirrors and every weighted current source) drew as one device.
+       The kit's models divide that draw by sqrt(l w mult), so the spread of a whole
+       weighted device was right to first order, but its units never differed from each
+       other.
+     - serious
+     - Every unit of a matched or weighted array is its own instance (xschem instance
+       arrays such as MT[15:0]).
+     - netlists of every leaf; trip and trim mismatch samples
+     - yes
+   * - RV-4
+     - The comparator's pedestal is 5.5 LSB (about 16 mV), so 1.4 mV of comparator offset
+       breaks the 1.6 dB first step, and the W 6, L 3 pair with W 1, L 8 loads gave more
+       (mismatch sample 2: 1.72 dB).
+     - serious
+     - See the comparator notes below.
+     - own rows trim_step_mismatch and trim_monotonic_mismatch (trip bench, 5 samples)
+     - yes
+   * - RV-5
+     - The OA's gain was its inverters' gm/gds, which falls with temperature, and the
+       comparator's weak-inversion trip point rises as T. Code 6 of the first cut read 299,
+       335 and 447 uV at tt 0, 27 and 70 C, and 376 and 562 uV at ff 27 C 1.8 V and
+       70 C 1.98 V, so a part trimmed to 300 uV read about 450 uV at ff 70 C.
+     - fatal
+     - The OA's gain is set by a ratio of transconductances: each output carries a
+       weak-inversion diode on a shared sink, and the inverters are long enough that
+       their gds stays near half of the diode's gm. AMP2 goes to Cin/Cf = 4 to keep the
+       chain near 40 dB. The change was reviewed before it was built (table below).
+     - own row gain_drift (gain bench at every corner); trimmed threshold rows at the
+       corner, 0 C and 70 C with 5 samples
+     - yes
+   * - RV-6
+     - EN low left the VCM diode string drawing current.
+     - minor
+     - See the bias notes below.
+     - idle bench: i_disabled_ua (recorded)
+     - yes
+   * - RV-7
+     - The leaf schematics were grids of devices joined only by labels.
+     - serious
+     - Every leaf is drawn as a circuit with wires, the halves of differential circuits
+       mirrored and the supplies at top and bottom. The device lines of each netlist are
+       unchanged except for the repairs above.
+     - the schematics themselves; rendered with xschem
+     - yes
+   * - RV-8
+     - A clean-clone CI run took 27 minutes and 187 CPU-minutes on 8 cores, over the
+       120-minute stop on a two-core machine.
+     - serious
+     - Board pins are driven through a 1 kohm source resistance instead of kit buffers
+       (the kit buffer's switching at every clock edge cost half of each transient), a
+       trial ends at the first WUP rise, the tone starts 1.45 ms after EN instead of
+       1.6 ms, and every threshold is bisected from a guessed bracket whose two ends are
+       always tried, reusing the search's trials where they apply.
+     - every command bench prints cpu_s; the README gives the CPU-minutes of the run
+     - yes
+
+Review of the changed OA
+------------------------
+
+The change of the OA's architecture (RV-5) was written up as a changed plan and reviewed,
+before it was built, by a reviewer who had only the specification and that plan. The
+reviewer simulated the OA alone with ideal bias, and AMP2 as a behavioural OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - OA-1
+     - The plan said that Cin/Cf = 4 lowers AMP2's crossover. With the OA's transistor
+       output (about 3.8 Mohm) driving Cin, the feedback factor above 300 kHz is the same
+       for Cin/Cf = 2 and 4, and two 200 um2 comparator inputs add about 1.5 pF to each
+       output. A behavioural OTA compensated to 59.5 deg fell to 44 to 46 deg, and a bench
+       driven from an ideal source would still show 69 deg.
+     - serious
+     - The stability bench drives AMP2 from the OA netlist and loads it with both
+       comparators, and AMP2's own bench drives it through 3 Mohm with 1.5 pF on each
+       output. AMP2's margins stayed above 90 deg (differential) and 56 deg (CMFB) with
+       1.5 pF added to each output, so it was not recompensated.
+     - stab bench (amp2_stability, amp2_cmfb_stability); amp2 bench (amp2_phase_margin)
+     - yes
+   * - OA-2
+     - The noise budget was worked at tt only, but the row holds at the worst corner.
+     - serious
+     - The noise bench runs at every corner with the drawn OA and AMP2 extracted; the
+       margin at ff is recorded.
+     - noise bench at tt, ss and ff
+     - yes
+   * - OA-3
+     - The 0.45 mV offset target comes from the 1.6 dB step budget, not from a row, and
+       the twelvefold pair area loads AMP2.
+     - minor
+     - The step rows are own rows that stay; the comparator was sized for them, and its
+       input capacitance was checked against AMP2's margins (OA-1).
+     - trip bench mismatch samples; stab bench
+     - yes
+   * - OA-4
+     - The plan's explanation of the OA's remaining drift did not match: the cell alone
+       with ideal bias is flat to 0.1 dB from 27 to 70 C at ff.
+     - minor
+     - In the macro at ff the PMOS input's gds rises 51% from 27 to 70 C (0.046 to
+       0.070 uS) and its gm, in moderate inversion, falls less than the diode's; with the
+       drawn OA the chain's 1 kHz gain at ff 70 C is 0.42 dB under its 27 C value.
+     - own row gain_drift
+     - yes
+
 Changes to the plan
 -------------------
 
