@@ -4,272 +4,485 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -560 0 0 {name=p3 lab=IBIAS}
-C {ipin.sym} -400 -540 0 0 {name=p4 lab=EN}
-C {ipin.sym} -400 -520 0 0 {name=p5 lab=SETTLE_SF}
-C {ipin.sym} -400 -500 0 0 {name=p6 lab=SETTLE_OA}
-C {ipin.sym} -400 -480 0 0 {name=p7 lab=SETTLE_AMP2}
-C {ipin.sym} -400 -460 0 0 {name=p8 lab=NORMAL}
-C {opin.sym} -400 -440 0 0 {name=p9 lab=VBP}
-C {opin.sym} -400 -420 0 0 {name=p10 lab=VBN}
-C {opin.sym} -400 -400 0 0 {name=p11 lab=VCM}
-C {opin.sym} -400 -380 0 0 {name=p12 lab=VB_SF}
-C {opin.sym} -400 -360 0 0 {name=p13 lab=BIAS_OK}
-C {opin.sym} -400 -340 0 0 {name=p14 lab=SW_SF}
-C {opin.sym} -400 -320 0 0 {name=p15 lab=SW_SFB}
-C {opin.sym} -400 -300 0 0 {name=p16 lab=SW_OA}
-C {opin.sym} -400 -280 0 0 {name=p17 lab=SW_OAB}
-C {opin.sym} -400 -260 0 0 {name=p18 lab=SW_AMP2}
-C {opin.sym} -400 -240 0 0 {name=p19 lab=SW_AMP2B}
-C {opin.sym} -400 -220 0 0 {name=p20 lab=NP}
-C {opin.sym} -400 -200 0 0 {name=p21 lab=NPB}
-T {ENABLE} 0 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MENP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 -630 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -570 0 1 {name=l23 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} -20 -600 0 0 {name=l24 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 -600 0 1 {name=l25 sig_type=std_logic lab=VDD}
-T {slow inverter, L=0.5 keeps leakage low} 60 -610 0 0 0.2 0.2 {}
+T {PINS} -760 -1100 0 0 0.4 0.4 {}
+T {ENABLE} -40 -1100 0 0 0.4 0.4 {}
+T {IBIAS DIODE AND PMOS REFERENCE} 460 -1100 0 0 0.4 0.4 {}
+T {MEMS BIAS} 2460 -1100 0 0 0.4 0.4 {}
+T {COMMON-MODE REFERENCE} -40 -100 0 0 0.4 0.4 {}
+T {BIAS GOOD DETECTOR} 860 -100 0 0 0.4 0.4 {}
+T {SWITCH AND MODE DRIVERS} -40 900 0 0 0.4 0.4 {}
+T {slow inverter, L = 0.5
+keeps leakage low} 130 -820 0 0 0.2 0.2 {}
+T {NMOS half of the EN inverter,
+minimum width} 130 -520 0 0 0.2 0.2 {}
+T {series switch, opens
+IBIAS when disabled} 730 -820 0 0 0.2 0.2 {}
+T {IBIAS diode,
+4 units of 25 nA} 730 -520 0 0 0.2 0.2 {}
+T {holds VBN low
+when disabled} 1130 -520 0 0 0.2 0.2 {}
+T {wire-load estimate,
+VBN spans the macro} 1420 -540 0 0 0.2 0.2 {}
+T {PMOS diode, 4 units;
+lvt for headroom at 1.62 V} 1830 -870 0 0 0.2 0.2 {}
+T {100 nA copy into
+the PMOS diode} 1830 -520 0 0 0.2 0.2 {}
+T {holds VBP high
+when disabled} 2180 -870 0 0 0.2 0.2 {}
+T {wire-load estimate,
+VBP spans the macro} 2400 -540 0 0 0.2 0.2 {}
+T {one unit, 25 nA} 2730 -860 0 0 0.2 0.2 {}
+T {NMOS Vgs, about
+0.55 V at tt} 2730 -520 0 0 0.2 0.2 {}
+T {wire-load estimate} 3050 -530 0 0 0.2 0.2 {}
+T {four equal diodes give VDD/2;
+own wells, bulk at source} 130 90 0 0 0.2 0.2 {}
+T {second diode of the string,
+same size as MC1} 130 210 0 0 0.2 0.2 {}
+T {third diode of the string,
+same size as MC1} 130 330 0 0 0.2 0.2 {}
+T {long L keeps the string
+current at a few nA} 130 450 0 0 0.2 0.2 {}
+T {opens the string
+when disabled} 130 590 0 0 0.2 0.2 {}
+T {VCM decoupling,
+about 0.8 pF} 540 400 0 0 0.2 0.2 {}
+T {25 nA pulls OKX up
+once VBP is valid} 1130 140 0 0 0.2 0.2 {}
+T {about 12 nA against it, so OKX
+rises only with both mirrors alive} 1120 490 0 0 0.2 0.2 {}
+T {clears OKX while
+disabled} 1520 490 0 0 0.2 0.2 {}
+T {about 0.2 pF, delays
+BIAS_OK by some 15 us} 1720 570 0 0 0.2 0.2 {}
+T {first buffer, L = 0.5 limits the
+crowbar current while OKX rises slowly} 2080 140 0 0 0.2 0.2 {}
+T {NMOS half of the first buffer,
+L = 0.5 as its PMOS} 2080 490 0 0 0.2 0.2 {}
+T {second buffer, restores
+BIAS_OK to the rails} 2530 140 0 0 0.2 0.2 {}
+T {NMOS half of the
+second buffer} 2530 490 0 0 0.2 0.2 {}
+T {L = 0.5 slows edges
+and cuts leakage} 130 1090 0 0 0.2 0.2 {}
+T {NMOS half, L = 0.5
+as its PMOS} 130 1390 0 0 0.2 0.2 {}
+T {true switch drive,
+same size as the first} 530 1090 0 0 0.2 0.2 {}
+T {NMOS half of the
+second inverter} 530 1390 0 0 0.2 0.2 {}
+T {L = 0.5 slows edges
+and cuts leakage} 1130 1090 0 0 0.2 0.2 {}
+T {NMOS half, L = 0.5
+as its PMOS} 1130 1390 0 0 0.2 0.2 {}
+T {true switch drive,
+same size as the first} 1530 1090 0 0 0.2 0.2 {}
+T {NMOS half of the
+second inverter} 1530 1390 0 0 0.2 0.2 {}
+T {L = 0.5 slows edges
+and cuts leakage} 130 1790 0 0 0.2 0.2 {}
+T {NMOS half, L = 0.5
+as its PMOS} 130 2090 0 0 0.2 0.2 {}
+T {true switch drive,
+same size as the first} 530 1790 0 0 0.2 0.2 {}
+T {NMOS half of the
+second inverter} 530 2090 0 0 0.2 0.2 {}
+T {L = 0.5 slows edges
+and cuts leakage} 1130 1790 0 0 0.2 0.2 {}
+T {NMOS half, L = 0.5
+as its PMOS} 1130 2090 0 0 0.2 0.2 {}
+T {true switch drive,
+same size as the first} 1530 1790 0 0 0.2 0.2 {}
+T {NMOS half of the
+second inverter} 1530 2090 0 0 0.2 0.2 {}
+N -200 -1000 3150 -1000 {lab=VDD}
+N -200 -300 3150 -300 {lab=VSS}
+N -200 0 2700 0 {lab=VDD}
+N -200 720 2700 720 {lab=VSS}
+N -200 1000 1900 1000 {lab=VDD}
+N -200 1500 1900 1500 {lab=VSS}
+N -200 1700 1900 1700 {lab=VDD}
+N -200 2200 1900 2200 {lab=VSS}
+N 20 -1000 20 -830 {lab=VDD}
+N 20 -800 40 -800 {lab=VDD}
+N 40 -800 40 -1000 {lab=VDD}
+N 20 -770 20 -650 {lab=ENB}
+N 20 -650 20 -530 {lab=ENB}
+N 20 -470 20 -300 {lab=VSS}
+N 20 -500 40 -500 {lab=VSS}
+N 40 -500 40 -300 {lab=VSS}
+N -20 -800 -40 -800 {lab=EN}
+N -40 -800 -40 -650 {lab=EN}
+N -40 -650 -40 -500 {lab=EN}
+N -40 -500 -20 -500 {lab=EN}
+N -120 -650 -40 -650 {lab=EN}
+N 20 -650 100 -650 {lab=ENB}
+N 500 -900 620 -900 {lab=IBIAS}
+N 620 -900 620 -830 {lab=IBIAS}
+N 620 -800 650 -800 {lab=VSS}
+N 620 -770 620 -650 {lab=VBN}
+N 620 -650 620 -530 {lab=VBN}
+N 580 -500 560 -500 {lab=VBN}
+N 560 -500 560 -650 {lab=VBN}
+N 560 -650 620 -650 {lab=VBN}
+N 620 -470 620 -300 {lab=VSS}
+N 620 -500 640 -500 {lab=VSS}
+N 640 -500 640 -300 {lab=VSS}
+N 620 -650 1020 -650 {lab=VBN}
+N 1020 -650 1020 -530 {lab=VBN}
+N 1020 -470 1020 -300 {lab=VSS}
+N 1020 -500 1040 -500 {lab=VSS}
+N 1040 -500 1040 -300 {lab=VSS}
+N 1020 -650 1320 -650 {lab=VBN}
+N 1320 -650 1320 -550 {lab=VBN}
+N 1320 -490 1320 -300 {lab=VSS}
+N 1320 -650 1480 -650 {lab=VBN}
+N 1480 -650 1640 -650 {lab=VBN}
+N 1640 -650 1640 -500 {lab=VBN}
+N 1640 -500 1680 -500 {lab=VBN}
+N 1720 -470 1720 -300 {lab=VSS}
+N 1720 -500 1740 -500 {lab=VSS}
+N 1740 -500 1740 -300 {lab=VSS}
+N 1720 -1000 1720 -880 {lab=VDD}
+N 1720 -850 1740 -850 {lab=VDD}
+N 1740 -850 1740 -1000 {lab=VDD}
+N 1720 -820 1720 -680 {lab=VBP}
+N 1720 -680 1720 -530 {lab=VBP}
+N 1680 -850 1660 -850 {lab=VBP}
+N 1660 -850 1660 -680 {lab=VBP}
+N 1660 -680 1720 -680 {lab=VBP}
+N 2070 -1000 2070 -880 {lab=VDD}
+N 2070 -850 2090 -850 {lab=VDD}
+N 2090 -850 2090 -1000 {lab=VDD}
+N 2070 -820 2070 -680 {lab=VBP}
+N 1720 -680 2070 -680 {lab=VBP}
+N 2070 -680 2300 -680 {lab=VBP}
+N 2300 -680 2300 -550 {lab=VBP}
+N 2300 -490 2300 -300 {lab=VSS}
+N 2300 -680 2420 -680 {lab=VBP}
+N 2420 -680 2540 -680 {lab=VBP}
+N 2540 -680 2540 -850 {lab=VBP}
+N 2540 -850 2580 -850 {lab=VBP}
+N 2620 -1000 2620 -880 {lab=VDD}
+N 2620 -850 2640 -850 {lab=VDD}
+N 2640 -850 2640 -1000 {lab=VDD}
+N 2620 -820 2620 -600 {lab=VB_SF}
+N 2620 -600 2620 -530 {lab=VB_SF}
+N 2580 -500 2560 -500 {lab=VB_SF}
+N 2560 -500 2560 -600 {lab=VB_SF}
+N 2560 -600 2620 -600 {lab=VB_SF}
+N 2620 -470 2620 -300 {lab=VSS}
+N 2620 -500 2640 -500 {lab=VSS}
+N 2640 -500 2640 -300 {lab=VSS}
+N 2620 -600 2950 -600 {lab=VB_SF}
+N 2950 -600 2950 -550 {lab=VB_SF}
+N 2950 -490 2950 -300 {lab=VSS}
+N 2950 -600 3050 -600 {lab=VB_SF}
+N 20 0 20 70 {lab=VDD}
+N 20 100 40 100 {lab=VDD}
+N 40 100 40 0 {lab=VDD}
+N -20 100 -40 100 {lab=C1}
+N -40 100 -40 145 {lab=C1}
+N -40 145 20 145 {lab=C1}
+N 20 130 20 145 {lab=C1}
+N 20 145 20 160 {lab=C1}
+N 20 160 20 190 {lab=C1}
+N 20 220 40 220 {lab=C1}
+N 40 220 40 160 {lab=C1}
+N 40 160 20 160 {lab=C1}
+N -20 220 -40 220 {lab=VCM}
+N -40 220 -40 265 {lab=VCM}
+N -40 265 20 265 {lab=VCM}
+N 20 250 20 265 {lab=VCM}
+N 20 265 20 280 {lab=VCM}
+N 20 280 20 310 {lab=VCM}
+N 20 340 40 340 {lab=VCM}
+N 40 340 40 280 {lab=VCM}
+N 40 280 20 280 {lab=VCM}
+N -20 340 -40 340 {lab=C3}
+N -40 340 -40 385 {lab=C3}
+N -40 385 20 385 {lab=C3}
+N 20 370 20 385 {lab=C3}
+N 20 385 20 400 {lab=C3}
+N 20 400 20 430 {lab=C3}
+N 20 460 40 460 {lab=C3}
+N 40 460 40 400 {lab=C3}
+N 40 400 20 400 {lab=C3}
+N -20 460 -40 460 {lab=C4}
+N -40 460 -40 505 {lab=C4}
+N -40 505 20 505 {lab=C4}
+N 20 490 20 505 {lab=C4}
+N 20 505 20 570 {lab=C4}
+N 20 630 20 720 {lab=VSS}
+N 20 600 40 600 {lab=VSS}
+N 40 600 40 720 {lab=VSS}
+N 20 265 500 265 {lab=VCM}
+N 500 265 500 300 {lab=VCM}
+N 500 360 500 720 {lab=VSS}
+N 500 265 600 265 {lab=VCM}
+N 1020 0 1020 120 {lab=VDD}
+N 1020 150 1040 150 {lab=VDD}
+N 1040 150 1040 0 {lab=VDD}
+N 1020 180 1020 330 {lab=OKX}
+N 1020 330 1020 470 {lab=OKX}
+N 1020 530 1020 720 {lab=VSS}
+N 1020 500 1040 500 {lab=VSS}
+N 1040 500 1040 720 {lab=VSS}
+N 1020 330 1200 330 {lab=OKX}
+N 1200 330 1420 330 {lab=OKX}
+N 1420 330 1420 470 {lab=OKX}
+N 1420 530 1420 720 {lab=VSS}
+N 1420 500 1440 500 {lab=VSS}
+N 1440 500 1440 720 {lab=VSS}
+N 1420 330 1700 330 {lab=OKX}
+N 1700 330 1700 470 {lab=OKX}
+N 1700 530 1700 720 {lab=VSS}
+N 1700 330 1910 330 {lab=OKX}
+N 1970 0 1970 120 {lab=VDD}
+N 1970 150 1990 150 {lab=VDD}
+N 1990 150 1990 0 {lab=VDD}
+N 1970 180 1970 330 {lab=OKB}
+N 1970 330 1970 470 {lab=OKB}
+N 1970 530 1970 720 {lab=VSS}
+N 1970 500 1990 500 {lab=VSS}
+N 1990 500 1990 720 {lab=VSS}
+N 1930 150 1910 150 {lab=OKX}
+N 1910 150 1910 330 {lab=OKX}
+N 1910 330 1910 500 {lab=OKX}
+N 1910 500 1930 500 {lab=OKX}
+N 1970 330 2150 330 {lab=OKB}
+N 2150 330 2360 330 {lab=OKB}
+N 2420 0 2420 120 {lab=VDD}
+N 2420 150 2440 150 {lab=VDD}
+N 2440 150 2440 0 {lab=VDD}
+N 2420 180 2420 330 {lab=BIAS_OK}
+N 2420 330 2420 470 {lab=BIAS_OK}
+N 2420 530 2420 720 {lab=VSS}
+N 2420 500 2440 500 {lab=VSS}
+N 2440 500 2440 720 {lab=VSS}
+N 2380 150 2360 150 {lab=OKB}
+N 2360 150 2360 330 {lab=OKB}
+N 2360 330 2360 500 {lab=OKB}
+N 2360 500 2380 500 {lab=OKB}
+N 2420 330 2520 330 {lab=BIAS_OK}
+N 20 1000 20 1070 {lab=VDD}
+N 20 1100 40 1100 {lab=VDD}
+N 40 1100 40 1000 {lab=VDD}
+N 20 1130 20 1250 {lab=SW_SFB}
+N 20 1250 20 1370 {lab=SW_SFB}
+N 20 1430 20 1500 {lab=VSS}
+N 20 1400 40 1400 {lab=VSS}
+N 40 1400 40 1500 {lab=VSS}
+N -20 1100 -40 1100 {lab=SETTLE_SF}
+N -40 1100 -40 1250 {lab=SETTLE_SF}
+N -40 1250 -40 1400 {lab=SETTLE_SF}
+N -40 1400 -20 1400 {lab=SETTLE_SF}
+N -120 1250 -40 1250 {lab=SETTLE_SF}
+N 20 1250 260 1250 {lab=SW_SFB}
+N 260 1250 360 1250 {lab=SW_SFB}
+N 260 1250 260 1210 {lab=SW_SFB}
+N 420 1000 420 1070 {lab=VDD}
+N 420 1100 440 1100 {lab=VDD}
+N 440 1100 440 1000 {lab=VDD}
+N 420 1130 420 1250 {lab=SW_SF}
+N 420 1250 420 1370 {lab=SW_SF}
+N 420 1430 420 1500 {lab=VSS}
+N 420 1400 440 1400 {lab=VSS}
+N 440 1400 440 1500 {lab=VSS}
+N 380 1100 360 1100 {lab=SW_SFB}
+N 360 1100 360 1250 {lab=SW_SFB}
+N 360 1250 360 1400 {lab=SW_SFB}
+N 360 1400 380 1400 {lab=SW_SFB}
+N 420 1250 500 1250 {lab=SW_SF}
+N 1020 1000 1020 1070 {lab=VDD}
+N 1020 1100 1040 1100 {lab=VDD}
+N 1040 1100 1040 1000 {lab=VDD}
+N 1020 1130 1020 1250 {lab=SW_OAB}
+N 1020 1250 1020 1370 {lab=SW_OAB}
+N 1020 1430 1020 1500 {lab=VSS}
+N 1020 1400 1040 1400 {lab=VSS}
+N 1040 1400 1040 1500 {lab=VSS}
+N 980 1100 960 1100 {lab=SETTLE_OA}
+N 960 1100 960 1250 {lab=SETTLE_OA}
+N 960 1250 960 1400 {lab=SETTLE_OA}
+N 960 1400 980 1400 {lab=SETTLE_OA}
+N 880 1250 960 1250 {lab=SETTLE_OA}
+N 1020 1250 1260 1250 {lab=SW_OAB}
+N 1260 1250 1360 1250 {lab=SW_OAB}
+N 1260 1250 1260 1210 {lab=SW_OAB}
+N 1420 1000 1420 1070 {lab=VDD}
+N 1420 1100 1440 1100 {lab=VDD}
+N 1440 1100 1440 1000 {lab=VDD}
+N 1420 1130 1420 1250 {lab=SW_OA}
+N 1420 1250 1420 1370 {lab=SW_OA}
+N 1420 1430 1420 1500 {lab=VSS}
+N 1420 1400 1440 1400 {lab=VSS}
+N 1440 1400 1440 1500 {lab=VSS}
+N 1380 1100 1360 1100 {lab=SW_OAB}
+N 1360 1100 1360 1250 {lab=SW_OAB}
+N 1360 1250 1360 1400 {lab=SW_OAB}
+N 1360 1400 1380 1400 {lab=SW_OAB}
+N 1420 1250 1500 1250 {lab=SW_OA}
+N 20 1700 20 1770 {lab=VDD}
+N 20 1800 40 1800 {lab=VDD}
+N 40 1800 40 1700 {lab=VDD}
+N 20 1830 20 1950 {lab=SW_AMP2B}
+N 20 1950 20 2070 {lab=SW_AMP2B}
+N 20 2130 20 2200 {lab=VSS}
+N 20 2100 40 2100 {lab=VSS}
+N 40 2100 40 2200 {lab=VSS}
+N -20 1800 -40 1800 {lab=SETTLE_AMP2}
+N -40 1800 -40 1950 {lab=SETTLE_AMP2}
+N -40 1950 -40 2100 {lab=SETTLE_AMP2}
+N -40 2100 -20 2100 {lab=SETTLE_AMP2}
+N -120 1950 -40 1950 {lab=SETTLE_AMP2}
+N 20 1950 260 1950 {lab=SW_AMP2B}
+N 260 1950 360 1950 {lab=SW_AMP2B}
+N 260 1950 260 1910 {lab=SW_AMP2B}
+N 420 1700 420 1770 {lab=VDD}
+N 420 1800 440 1800 {lab=VDD}
+N 440 1800 440 1700 {lab=VDD}
+N 420 1830 420 1950 {lab=SW_AMP2}
+N 420 1950 420 2070 {lab=SW_AMP2}
+N 420 2130 420 2200 {lab=VSS}
+N 420 2100 440 2100 {lab=VSS}
+N 440 2100 440 2200 {lab=VSS}
+N 380 1800 360 1800 {lab=SW_AMP2B}
+N 360 1800 360 1950 {lab=SW_AMP2B}
+N 360 1950 360 2100 {lab=SW_AMP2B}
+N 360 2100 380 2100 {lab=SW_AMP2B}
+N 420 1950 500 1950 {lab=SW_AMP2}
+N 1020 1700 1020 1770 {lab=VDD}
+N 1020 1800 1040 1800 {lab=VDD}
+N 1040 1800 1040 1700 {lab=VDD}
+N 1020 1830 1020 1950 {lab=NPB}
+N 1020 1950 1020 2070 {lab=NPB}
+N 1020 2130 1020 2200 {lab=VSS}
+N 1020 2100 1040 2100 {lab=VSS}
+N 1040 2100 1040 2200 {lab=VSS}
+N 980 1800 960 1800 {lab=NORMAL}
+N 960 1800 960 1950 {lab=NORMAL}
+N 960 1950 960 2100 {lab=NORMAL}
+N 960 2100 980 2100 {lab=NORMAL}
+N 880 1950 960 1950 {lab=NORMAL}
+N 1020 1950 1260 1950 {lab=NPB}
+N 1260 1950 1360 1950 {lab=NPB}
+N 1260 1950 1260 1910 {lab=NPB}
+N 1420 1700 1420 1770 {lab=VDD}
+N 1420 1800 1440 1800 {lab=VDD}
+N 1440 1800 1440 1700 {lab=VDD}
+N 1420 1830 1420 1950 {lab=NP}
+N 1420 1950 1420 2070 {lab=NP}
+N 1420 2130 1420 2200 {lab=VSS}
+N 1420 2100 1440 2100 {lab=VSS}
+N 1440 2100 1440 2200 {lab=VSS}
+N 1380 1800 1360 1800 {lab=NPB}
+N 1360 1800 1360 1950 {lab=NPB}
+N 1360 1950 1360 2100 {lab=NPB}
+N 1360 2100 1380 2100 {lab=NPB}
+N 1420 1950 1500 1950 {lab=NP}
+C {iopin.sym} -700 -1000 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 -980 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -700 -960 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -700 -940 0 0 {name=p4 lab=EN}
+C {ipin.sym} -700 -920 0 0 {name=p5 lab=SETTLE_SF}
+C {ipin.sym} -700 -900 0 0 {name=p6 lab=SETTLE_OA}
+C {ipin.sym} -700 -880 0 0 {name=p7 lab=SETTLE_AMP2}
+C {ipin.sym} -700 -860 0 0 {name=p8 lab=NORMAL}
+C {opin.sym} -700 -840 0 0 {name=p9 lab=VBP}
+C {opin.sym} -700 -820 0 0 {name=p10 lab=VBN}
+C {opin.sym} -700 -800 0 0 {name=p11 lab=VCM}
+C {opin.sym} -700 -780 0 0 {name=p12 lab=VB_SF}
+C {opin.sym} -700 -760 0 0 {name=p13 lab=BIAS_OK}
+C {opin.sym} -700 -740 0 0 {name=p14 lab=SW_SF}
+C {opin.sym} -700 -720 0 0 {name=p15 lab=SW_SFB}
+C {opin.sym} -700 -700 0 0 {name=p16 lab=SW_OA}
+C {opin.sym} -700 -680 0 0 {name=p17 lab=SW_OAB}
+C {opin.sym} -700 -660 0 0 {name=p18 lab=SW_AMP2}
+C {opin.sym} -700 -640 0 0 {name=p19 lab=SW_AMP2B}
+C {opin.sym} -700 -620 0 0 {name=p20 lab=NP}
+C {opin.sym} -700 -600 0 0 {name=p21 lab=NPB}
+C {lab_pin.sym} -200 -1000 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 0 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 720 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 1000 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 1500 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 1700 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 2200 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MENP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MENN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the EN inverter, minimum width} -60 -450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -530 0 1 {name=l26 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 20 -470 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 -500 0 0 {name=l28 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 -500 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {IBIAS DIODE AND PMOS REFERENCE} 400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=MSI L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 -630 0 1 {name=l30 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 420 -570 0 1 {name=l31 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 380 -600 0 0 {name=l32 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 420 -600 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {series switch, opens IBIAS when disabled} 460 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MDN L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=4}
-C {lab_pin.sym} 420 -480 0 1 {name=l34 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 -420 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 -450 0 0 {name=l36 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 -450 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {IBIAS diode, 4 units of 25 nA} 460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MPDN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 -330 0 1 {name=l38 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 -270 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 -300 0 0 {name=l40 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 420 -300 0 1 {name=l41 sig_type=std_logic lab=VSS}
-T {holds VBN low when disabled} 460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MSN L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=4}
-C {lab_pin.sym} 820 -480 0 1 {name=l42 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 820 -420 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 -450 0 0 {name=l44 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 -450 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {100 nA copy into the PMOS diode} 860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=MDP L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=4}
-C {lab_pin.sym} 820 -630 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -570 0 1 {name=l47 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 780 -600 0 0 {name=l48 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 820 -600 0 1 {name=l49 sig_type=std_logic lab=VDD}
-T {PMOS diode, 4 units; lvt for headroom at 1.62 V} 860 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPUP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 820 -330 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -270 0 1 {name=l51 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 780 -300 0 0 {name=l52 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 820 -300 0 1 {name=l53 sig_type=std_logic lab=VDD}
-T {holds VBP high when disabled} 860 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -450 0 0 {name=Cw_VBP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -480 0 1 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1000 -420 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {wire-load estimate, VBP spans the macro} 1040 -460 0 0 0.2 0.2 {}
-C {capa.sym} 600 -450 0 0 {name=Cw_VBN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 -480 0 1 {name=l56 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 -420 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {wire-load estimate, VBN spans the macro} 640 -460 0 0 0.2 0.2 {}
-T {MEMS BIAS} 1200 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=MVS L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 1220 -630 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -570 0 1 {name=l59 sig_type=std_logic lab=VB_SF}
-C {lab_pin.sym} 1180 -600 0 0 {name=l60 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1220 -600 0 1 {name=l61 sig_type=std_logic lab=VDD}
-T {one unit, 25 nA} 1260 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -450 0 0 {name=MVD L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1220 -480 0 1 {name=l62 sig_type=std_logic lab=VB_SF}
-C {lab_pin.sym} 1220 -420 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 -450 0 0 {name=l64 sig_type=std_logic lab=VB_SF}
-C {lab_pin.sym} 1220 -450 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {NMOS Vgs, about 0.55 V at tt} 1260 -460 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -450 0 0 {name=Cw_VB_SF m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -480 0 1 {name=l66 sig_type=std_logic lab=VB_SF}
-C {lab_pin.sym} 1400 -420 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1440 -460 0 0 0.2 0.2 {}
-T {COMMON-MODE REFERENCE} 1600 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MC1 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -630 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 -570 0 1 {name=l69 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 1580 -600 0 0 {name=l70 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 1620 -600 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {four equal diodes give VDD/2; own wells, bulk at source} 1660 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MC2 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-T {second diode of the string, same size as MC1} 1540 -400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -480 0 1 {name=l72 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 1620 -420 0 1 {name=l73 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 -450 0 0 {name=l74 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1620 -450 0 1 {name=l75 sig_type=std_logic lab=C1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MC3 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-T {third diode of the string, same size as MC1} 1540 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -330 0 1 {name=l76 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1620 -270 0 1 {name=l77 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 1580 -300 0 0 {name=l78 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 1620 -300 0 1 {name=l79 sig_type=std_logic lab=VCM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -150 0 0 {name=MC4 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -180 0 1 {name=l80 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 1620 -120 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 -150 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 -150 0 1 {name=l83 sig_type=std_logic lab=C3}
-T {long L keeps the string current at a few nA} 1660 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -450 0 0 {name=CCD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1850 -480 0 1 {name=l84 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1850 -420 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {VCM decoupling, about 0.8 pF} 1890 -460 0 0 0.2 0.2 {}
-T {BIAS GOOD DETECTOR} 2200 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -600 0 0 {name=MOKP L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 2220 -630 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 -570 0 1 {name=l87 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2180 -600 0 0 {name=l88 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2220 -600 0 1 {name=l89 sig_type=std_logic lab=VDD}
-T {25 nA pulls OKX up once VBP is valid} 2260 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -450 0 0 {name=MOKN L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2220 -480 0 1 {name=l90 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2220 -420 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 -450 0 0 {name=l92 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2220 -450 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {about 12 nA against it, so OKX rises only with both mirrors alive} 2260 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=MOKR L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2220 -330 0 1 {name=l94 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2220 -270 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 -300 0 0 {name=l96 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2220 -300 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {clears OKX while disabled} 2260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -450 0 0 {name=COKC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2450 -480 0 1 {name=l98 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2450 -420 0 1 {name=l99 sig_type=std_logic lab=VSS}
-T {about 0.2 pF, delays BIAS_OK by some 15 us} 2490 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MOI1P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {first buffer, L = 0.5 limits the crowbar current while OKX rises slowly} 2140 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 -130 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 -70 0 1 {name=l101 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 2180 -100 0 0 {name=l102 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2220 -100 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MOI1N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the first buffer, L = 0.5 as its PMOS} 2140 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 -30 0 1 {name=l104 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 2220 30 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 0 0 0 {name=l106 sig_type=std_logic lab=OKX}
-C {lab_pin.sym} 2220 0 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 150 0 0 {name=MOI2P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {second buffer, restores BIAS_OK to the rails} 2140 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 120 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 180 0 1 {name=l109 sig_type=std_logic lab=BIAS_OK}
-C {lab_pin.sym} 2180 150 0 0 {name=l110 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 2220 150 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MOI2N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the second buffer} 2140 300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 220 0 1 {name=l112 sig_type=std_logic lab=BIAS_OK}
-C {lab_pin.sym} 2220 280 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 250 0 0 {name=l114 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 2220 250 0 1 {name=l115 sig_type=std_logic lab=VSS}
-T {SWITCH AND MODE DRIVERS} 0 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MD0AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 370 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 430 0 1 {name=l117 sig_type=std_logic lab=SW_SFB}
-C {lab_pin.sym} -20 400 0 0 {name=l118 sig_type=std_logic lab=SETTLE_SF}
-C {lab_pin.sym} 20 400 0 1 {name=l119 sig_type=std_logic lab=VDD}
-T {L=0.5 slows edges and cuts leakage} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MD0AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} -60 550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 470 0 1 {name=l120 sig_type=std_logic lab=SW_SFB}
-C {lab_pin.sym} 20 530 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 500 0 0 {name=l122 sig_type=std_logic lab=SETTLE_SF}
-C {lab_pin.sym} 20 500 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MD0BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {second inverter gives the true switch drive, same size as the first} -60 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 620 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 680 0 1 {name=l125 sig_type=std_logic lab=SW_SF}
-C {lab_pin.sym} -20 650 0 0 {name=l126 sig_type=std_logic lab=SW_SFB}
-C {lab_pin.sym} 20 650 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MD0BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the second inverter} -60 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 720 0 1 {name=l128 sig_type=std_logic lab=SW_SF}
-C {lab_pin.sym} 20 780 0 1 {name=l129 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 750 0 0 {name=l130 sig_type=std_logic lab=SW_SFB}
-C {lab_pin.sym} 20 750 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MD1AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {first driver inverter, L = 0.5 slows edges and cuts leakage} 340 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 370 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 430 0 1 {name=l133 sig_type=std_logic lab=SW_OAB}
-C {lab_pin.sym} 380 400 0 0 {name=l134 sig_type=std_logic lab=SETTLE_OA}
-C {lab_pin.sym} 420 400 0 1 {name=l135 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MD1AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 340 550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 470 0 1 {name=l136 sig_type=std_logic lab=SW_OAB}
-C {lab_pin.sym} 420 530 0 1 {name=l137 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 500 0 0 {name=l138 sig_type=std_logic lab=SETTLE_OA}
-C {lab_pin.sym} 420 500 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MD1BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {second inverter gives the true switch drive, same size as the first} 340 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 620 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 680 0 1 {name=l141 sig_type=std_logic lab=SW_OA}
-C {lab_pin.sym} 380 650 0 0 {name=l142 sig_type=std_logic lab=SW_OAB}
-C {lab_pin.sym} 420 650 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MD1BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the second inverter} 340 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 720 0 1 {name=l144 sig_type=std_logic lab=SW_OA}
-C {lab_pin.sym} 420 780 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 750 0 0 {name=l146 sig_type=std_logic lab=SW_OAB}
-C {lab_pin.sym} 420 750 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MD2AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {first driver inverter, L = 0.5 slows edges and cuts leakage} 740 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 370 0 1 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 430 0 1 {name=l149 sig_type=std_logic lab=SW_AMP2B}
-C {lab_pin.sym} 780 400 0 0 {name=l150 sig_type=std_logic lab=SETTLE_AMP2}
-C {lab_pin.sym} 820 400 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MD2AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 740 550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 470 0 1 {name=l152 sig_type=std_logic lab=SW_AMP2B}
-C {lab_pin.sym} 820 530 0 1 {name=l153 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 500 0 0 {name=l154 sig_type=std_logic lab=SETTLE_AMP2}
-C {lab_pin.sym} 820 500 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MD2BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {second inverter gives the true switch drive, same size as the first} 740 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 620 0 1 {name=l156 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 680 0 1 {name=l157 sig_type=std_logic lab=SW_AMP2}
-C {lab_pin.sym} 780 650 0 0 {name=l158 sig_type=std_logic lab=SW_AMP2B}
-C {lab_pin.sym} 820 650 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MD2BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the second inverter} 740 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 720 0 1 {name=l160 sig_type=std_logic lab=SW_AMP2}
-C {lab_pin.sym} 820 780 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 750 0 0 {name=l162 sig_type=std_logic lab=SW_AMP2B}
-C {lab_pin.sym} 820 750 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MD3AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {first driver inverter, L = 0.5 slows edges and cuts leakage} 1140 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 370 0 1 {name=l164 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 430 0 1 {name=l165 sig_type=std_logic lab=NPB}
-C {lab_pin.sym} 1180 400 0 0 {name=l166 sig_type=std_logic lab=NORMAL}
-C {lab_pin.sym} 1220 400 0 1 {name=l167 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MD3AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the first driver inverter, L = 0.5 as its PMOS} 1140 550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 470 0 1 {name=l168 sig_type=std_logic lab=NPB}
-C {lab_pin.sym} 1220 530 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 500 0 0 {name=l170 sig_type=std_logic lab=NORMAL}
-C {lab_pin.sym} 1220 500 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=MD3BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {second inverter gives the true switch drive, same size as the first} 1140 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 620 0 1 {name=l172 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 680 0 1 {name=l173 sig_type=std_logic lab=NP}
-C {lab_pin.sym} 1180 650 0 0 {name=l174 sig_type=std_logic lab=NPB}
-C {lab_pin.sym} 1220 650 0 1 {name=l175 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MD3BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {NMOS half of the second inverter} 1140 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 720 0 1 {name=l176 sig_type=std_logic lab=NP}
-C {lab_pin.sym} 1220 780 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 750 0 0 {name=l178 sig_type=std_logic lab=NPB}
-C {lab_pin.sym} 1220 750 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 -650 0 0 {name=l9 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 100 -650 0 1 {name=l10 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 500 -900 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=MSI L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 -800 0 0 {name=l12 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 650 -800 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=MDN[3:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MPDN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 -500 0 0 {name=l14 sig_type=std_logic lab=ENB}
+C {capa.sym} 1320 -520 0 0 {name=Cw_VBN m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_wire.sym} 1480 -650 0 0 {name=l15 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=MSN[3:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -850 0 0 {name=MDP[3:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -850 0 0 {name=MPUP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2030 -850 0 0 {name=l16 sig_type=std_logic lab=EN}
+C {capa.sym} 2300 -520 0 0 {name=Cw_VBP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_wire.sym} 2420 -680 0 0 {name=l17 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -850 0 0 {name=MVS L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=MVD L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {capa.sym} 2950 -520 0 0 {name=Cw_VB_SF m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3050 -600 0 1 {name=l18 sig_type=std_logic lab=VB_SF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MC1 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MC2 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=MC3 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MC4 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCEN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 600 0 0 {name=l19 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 330 0 0 {name=CCD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 265 0 1 {name=l20 sig_type=std_logic lab=VCM}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=MOKP L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 980 150 0 0 {name=l21 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MOKN L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 500 0 0 {name=l22 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MOKR L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 500 0 0 {name=l23 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=COKC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 150 0 0 {name=MOI1P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 500 0 0 {name=MOI1N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=MOI2P L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=MOI2N L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 330 0 1 {name=l24 sig_type=std_logic lab=BIAS_OK}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MD0AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD0AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} -120 1250 0 0 {name=l25 sig_type=std_logic lab=SETTLE_SF}
+C {lab_pin.sym} 260 1210 0 1 {name=l26 sig_type=std_logic lab=SW_SFB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MD0BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MD0BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1250 0 1 {name=l27 sig_type=std_logic lab=SW_SF}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MD1AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MD1AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1250 0 0 {name=l28 sig_type=std_logic lab=SETTLE_OA}
+C {lab_pin.sym} 1260 1210 0 1 {name=l29 sig_type=std_logic lab=SW_OAB}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=MD1BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=MD1BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1250 0 1 {name=l30 sig_type=std_logic lab=SW_OA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MD2AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MD2AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} -120 1950 0 0 {name=l31 sig_type=std_logic lab=SETTLE_AMP2}
+C {lab_pin.sym} 260 1910 0 1 {name=l32 sig_type=std_logic lab=SW_AMP2B}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MD2BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MD2BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1950 0 1 {name=l33 sig_type=std_logic lab=SW_AMP2}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1800 0 0 {name=MD3AP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MD3AN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1950 0 0 {name=l34 sig_type=std_logic lab=NORMAL}
+C {lab_pin.sym} 1260 1910 0 1 {name=l35 sig_type=std_logic lab=NPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=MD3BP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=MD3BN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1950 0 1 {name=l36 sig_type=std_logic lab=NP}
+C {lab_wire.sym} -40 145 0 0 {name=l37 sig_type=std_logic lab=C1}
+C {lab_wire.sym} -40 385 0 0 {name=l38 sig_type=std_logic lab=C3}
+C {lab_wire.sym} -40 505 0 0 {name=l39 sig_type=std_logic lab=C4}
+C {lab_wire.sym} 1200 330 0 0 {name=l40 sig_type=std_logic lab=OKX}
+C {lab_wire.sym} 2150 330 0 0 {name=l41 sig_type=std_logic lab=OKB}

@@ -80,16 +80,30 @@ Where a figure is quoted, the run that showed it is named.
 
 ## Controller as kit cells miscounts in the idle bench
 
-- Seen: in the idle bench at tt the controller's phase counter stepped 6 to 5, 18 to 17 and 31 to 1, so SETTLE_SF never opened and ARMED never rose within 2.5 ms. Smaller time steps (1 us) and a tighter reltol did not cure it. An earlier run of the same netlist armed at 1.12 ms instead of about 1.32 ms, so it was already wrong then.
-- Cause: not found yet. The synthesised Verilog has not been simulated at gate level, so a fault of the SPICE writer (pin order of some cell) and a fault of the transient are both still open. The row stays in signoff/pending.
-- Run: `signoff run signoff/virlo.toml` on commit d8af14b, idle bench at tt, and its deck rerun in ngspice with the flop outputs written out (2026-12-22, schematic with the controller as PDK cells).
+- Seen: in the idle bench at tt the phase counter went 6, 7, 5 within one clock edge at 279.66 us, and ARMED never rose. A lockstep run against the RTL in Icarus found no difference, and the kit-cell netlist alone on an ideal supply, clocked by a 5 ns ramp, armed on time.
+- Cause: the transient stepped over each clock edge. After the breakpoints of the board's 5 ns pulse the step grew to 0.5, 1 and 2 ns, while the pin buffer's output edge and the flops' master-to-slave hand-over take a few hundred picoseconds. The truncation error check does not see the cells' femtocoulomb charges, so it accepted a 2 ns step in which the buffer output rose to 1.58 V and rang to 1.94 V, and the next state passed through the flop in the same step. The controller alone on an ideal supply, clocked through the kit buffer, miscounted too (26, 27, 25 at 920.53 us), and the same deck clocked straight from the ramp did not. A 1 mohm supply failed like the 10 ohm one. Sharp pulse edges alone were not enough, because a pulse source sometimes lost the breakpoint at the end of a rise, and with a 15 us step limit whole edges fell in one 0.45 us step.
+- Fix: the bench clocks the pin buffer from a PWL source with 0.1 ns edges that repeats from the middle of the low phase, integrates with Gear, and checks that ARMED comes exactly 40 periods after the reset release. The controller alone then counted correctly over 46 edges with Gear and trapezoidal integration, step limits of 1 to 15 us and trtol = 1. The idle bench arms at 1.277 ms and reads 1.470 uA at tt.
+- Run: `signoff sim signoff/virlo.toml idle --corner tt`, and its deck and the controller netlist alone rerun in ngspice with the phase bits written out, on the tree of commit 147be79 with the change under test (2026-12-22, schematic with the controller as PDK cells).
 
-## Gain bench at ss on a lost operating point
+## VCM string on with EN low
 
-- Seen: after the OA's gain-ratio change the gain bench at ss gave -2.3 dB for AMP2 and -7.8 dB for the chain at 0 C against 40.2 dB at 27 C. The log shows gmin and source stepping failing and a transient operating point in their place.
-- Cause: the open-switch point at ss 0 C is not found at gmin = 1e-15. The netlists from before the change failed the same way once the extracted OA was in, so the circuit change is not the cause.
-- Fix: the bench runs at gmin = 1e-14, as the stability and noise benches do. At ss it gives 28.33 dB for the OA, 12.03 dB for AMP2 and 40.12 dB for the chain, 0.07 dB under its 27 C value.
-- Run: `signoff sim signoff/virlo.toml gain --corner ss` before and after the change (2026-12-23, OA extracted, the rest schematic).
+- Seen: the operating point with EN low drew 8.4 nA from VDD at tt, of which 5.3 nA was the VCM diode string.
+- Fix: an NMOS at the foot of the string, gated by EN. The same operating point draws 3.1 nA, of which 2.2 nA is the controller's leakage.
+- Run: operating points of the idle deck with EN and CLK low, with and without the switch, at tt (2026-12-22, schematic).
+
+## Threshold rose 2.5 dB from 27 C to 70 C
+
+- Seen: with each trial played at 300 uV, code 6 of the first cut woke at 335 uV at tt 27 C and 447 uV at 70 C, and at 562 uV at ff 70 C 1.98 V.
+- Cause: the OA's gain was its inverters' gm/gds, which falls with temperature (most at ff, where the PMOS gds rises), and the comparator's weak-inversion trip point rises as T.
+- Fix: the OA's gain is a ratio of transconductances (diode loads on a shared sink), and AMP2 takes Cin/Cf = 4. The trim bench then gave 300 and 357 uV at tt 27 and 70 C (code 4), and 351 uV at ff 70 C 1.98 V (code 3), with the first cut's comparator.
+- Run: `signoff sim signoff/virlo.toml trim --corner tt --samples 0` and `--corner ff` on the tree of commit 5a55ce6 with the OA extracted (2026-12-23).
+
+## Trim trials played at the wrong amplitude
+
+- Seen: in the chain bench at tt the trials ran at 301, 272 and 393 uV at MEMS for a wanted 300 uV, so code 6 was kept after waking at 393 uV.
+- Cause: the tester re-estimated the source-to-MEMS ratio from a fit of the MEMS node after every trial, and after a wake the follower's mode step corrupted the fit.
+- Fix: the ratio comes once for each temperature and supply from an AC analysis at the asleep point, and a trial's own fit is only reported. The first AC divider at 0 C came from a transient fallback of the operating point (0.716 against 0.761) and played the cold trials 0.53 dB high, which the new amplitude row caught; the divider now runs at gmin = 1e-14 and refuses a fallback.
+- Run: `signoff sim signoff/virlo.toml trim --corner tt --samples 0`, its trials.txt (2026-12-23).
 
 ## Bench set-up faults
 
