@@ -156,3 +156,17 @@ proc rows {rows rowbase left} {
     }
     return $highest
 }
+
+# PORTS AND OUTPUT
+proc pin {net number x y layer halfx halfy} {
+    box [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
+    label $net c $layer
+    port make $number
+}
+proc finish {block} {
+    select top cell
+    cd build/layout
+    save $block
+    gds write $block.gds
+    quit -noprompt
+}

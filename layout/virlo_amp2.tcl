@@ -202,18 +202,12 @@ foreach net $risers {
 # PORTS
 set order {VDD VSS INP INN OUTP OUTN VBP VBN VCM SW_AMP2 SW_AMP2B}
 foreach net $order {
+    set number [expr {[lsearch $order $net] + 1}]
     switch $net {
-        INP { box [expr {$xinp - 100}] [expr {$yinp1 - 100}] [expr {$xinp + 100}] [expr {$yinp1 + 100}]; set layer metal4 }
-        INN { box [expr {$xinn - 100}] [expr {$yinn1 - 100}] [expr {$xinn + 100}] [expr {$yinn1 + 100}]; set layer metal4 }
-        default { box [expr {$riserx($net) - 40}] [expr {$highest - 100}] [expr {$riserx($net) + 40}] [expr {$highest + 100}]; set layer metal3 }
+        INP { pin $net $number $xinp $yinp1 metal4 100 100 }
+        INN { pin $net $number $xinn $yinn1 metal4 100 100 }
+        default { pin $net $number $riserx($net) $highest metal3 40 100 }
     }
-    label $net c $layer
-    port make [expr {[lsearch $order $net] + 1}]
 }
 
-# OUTPUT
-select top cell
-cd build/layout
-save $block
-gds write $block.gds
-quit -noprompt
+finish $block

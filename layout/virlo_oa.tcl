@@ -160,18 +160,12 @@ foreach net $risers {
 # PORTS
 set order {VDD VSS IN REF OUTP OUTN VBP VBN VCM SW_OA SW_OAB}
 foreach net $order {
+    set number [expr {[lsearch $order $net] + 1}]
     switch $net {
-        IN { box [expr {$xin - 100}] [expr {$yhigh - 100}] [expr {$xin + 100}] [expr {$yhigh + 100}]; set layer metal4 }
-        REF { box [expr {$xref - 100}] [expr {$yhigh - $pitchy - 100}] [expr {$xref + 100}] [expr {$yhigh - $pitchy + 100}]; set layer metal4 }
-        default { box [expr {$riserx($net) - 40}] [expr {$highest - 100}] [expr {$riserx($net) + 40}] [expr {$highest + 100}]; set layer metal3 }
+        IN { pin $net $number $xin $yhigh metal4 100 100 }
+        REF { pin $net $number $xref [expr {$yhigh - $pitchy}] metal4 100 100 }
+        default { pin $net $number $riserx($net) $highest metal3 40 100 }
     }
-    label $net c $layer
-    port make [expr {[lsearch $order $net] + 1}]
 }
 
-# OUTPUT
-select top cell
-cd build/layout
-save $block
-gds write $block.gds
-quit -noprompt
+finish $block
