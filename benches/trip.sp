@@ -57,11 +57,13 @@ vdn FINEN SRCN pwl(0 {ramp(0)} {hold} {ramp(0)} {hold+rise/12} {ramp(1)} {hold+2
 + {hold+rise+6*rise/12} {ramp(6)} {hold+rise+7*rise/12} {ramp(5)} {hold+rise+8*rise/12} {ramp(4)}
 + {hold+rise+9*rise/12} {ramp(3)} {hold+rise+10*rise/12} {ramp(2)} {hold+rise+11*rise/12} {ramp(1)}
 + {seg} {ramp(0)}) r=0
-* The fine run starts 15 mV below the code 5 trip point, outside the hysteresis
-* at every corner, and crosses it up and down at 0.1 mV/us.
-.param flo={(1-sweep)*(center-15m)/2} fhi={(1-sweep)*(center+8m)/2}
-vfp FINEP VCM pwl(0 {flo} 20u {flo} 250u {fhi} 480u {flo})
-vfn VCM FINEN pwl(0 {flo} 20u {flo} 250u {fhi} 480u {flo})
+* The fine run crosses the code 5 trip point up and down at 0.1 mV/us, and moves
+* fast where the output cannot change. At that rate the latch trips 4 to 6 mV
+* above the swept trip point and falls back 8 mV (ss) to 15 mV (ff) below it.
+.param flo={(1-sweep)*(center-25m)/2} fup={(1-sweep)*(center-5m)/2}
+.param fhi={(1-sweep)*(center+20m)/2} fdown={(1-sweep)*(center-3m)/2}
+vfp FINEP VCM pwl(0 {flo} 20u {flo} 40u {fup} 290u {fhi} 310u {fdown} 530u {flo})
+vfn VCM FINEN pwl(0 {flo} 20u {flo} 40u {fup} 290u {fhi} 310u {fdown} 530u {flo})
 rsp SRCP INP 50k
 rsn SRCN INN 50k
 
@@ -128,16 +130,20 @@ echo "min_step_db = $&min_step_db"
 let trip_fall = -1
 meas tran trip_fall find vd when v(OUT)=v(HALF) fall=1 from=61m to=73.2m
 let hysteresis_mv = -1
-if trip_fall gt 0
+if ok and trip_fall gt 0
   let hysteresis_mv = trip[5] - 1000*trip_fall
 end
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * SUPPLY CURRENT AT CODE 5
 * Averaged over the hold before the ramp, output low.
-let icmp = 0
+* A failed measure leaves the positive start value, which prints -1.
+let icmp = 1
 meas tran icmp avg i(vddc) from=61.05m to=61.19m
-let cmp_current_na = -1e9*icmp
+let cmp_current_na = -1
+if icmp lt 0
+  let cmp_current_na = -1e9*icmp
+end
 echo "cmp_current_na = $&cmp_current_na"
 
 * EDGES AT CODE 5
@@ -150,7 +156,7 @@ alterparam sweep=0
 alterparam center=$&center
 reset
 save v(OUT)
-tran 2n 480u 0 10n
+tran 2n 530u 0 10n
 let edge_rise = -1
 let edge_fall = -1
 meas tran edge_rise trig v(OUT) val=$lo rise=1 targ v(OUT) val=$hi rise=1
