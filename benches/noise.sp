@@ -32,9 +32,9 @@ xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 csfout SFOUT 0 200f
 
 * The default gmin of 1e-12 would replace the pseudo-resistors at the floating
-* nodes. 1e-15 loses the operating point at ss 0 C, and 1e-14 moves the OA gates
-* by 29 mV at tt but the noise by under 0.1%.
-.option gmin=1e-14
+* nodes. 1e-14 loses the operating point at ss 0 C with the comparators' long load
+* stacks. At 1e-13 the high-pass corners it sets stay under 0.2 Hz, far below the band.
+.option gmin=1e-13
 
 * KLU returns no noise vectors, so the matrix solver is Sparse.
 .option sparse

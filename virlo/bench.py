@@ -180,8 +180,8 @@ def divider_deck(setup, temp, vdd):
         "xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0",
         "+ SETTLE SETTLE SETTLE NORMAL BIAS_OK CMP1 CMP0 virlo_afe",
         "csfout SFOUT 0 200f",
-        "* The pseudo-resistor nodes need a gmin far under the default; see the gain bench.",
-        ".option gmin=1e-14",
+        "* The pseudo-resistor nodes need a gmin far under the default; see the noise bench.",
+        ".option gmin=1e-13",
         ".control", "set num_threads=1", "ac lin 1 1k 1k",
         "let divider = mag(v(MEMS))", "print divider", ".endc", ".end", ""])
 

@@ -34,19 +34,20 @@ N -400 -220 -300 -220 {lab=A}
 N -300 -220 -220 -220 {lab=A}
 N -220 -220 -120 -220 {lab=A}
 N -120 -220 -120 -110 {lab=A}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -500 0 0 {name=MLA1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -400 0 0 {name=MLA2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -300 0 0 {name=MLA3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -500 0 0 {name=MLA1 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -400 0 0 {name=MLA2 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -300 0 0 {name=MLA3 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N -400 -500 -370 -500 {lab=VDD}
 N -400 -400 -370 -400 {lab=VDD}
 N -400 -300 -370 -300 {lab=VDD}
 C {lab_pin.sym} -370 -500 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -370 -400 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -370 -300 0 1 {name=l3 lab=VDD}
-T {diode stack: three L 20 units in
+T {diode stack: three L 19.9 units in
 series put the loads in strong
 inversion, so all four stacks add
-about 0.28 mV of offset sigma} -480 -675 0 0 0.2 0.2 {}
+about 0.28 mV of offset sigma; the kit's
+W 0.42 model fails at L 20 at ss} -480 -675 0 0 0.2 0.2 {}
 
 N -220 -600 -220 -530 {lab=VDD}
 N -220 -470 -220 -430 {}
@@ -56,17 +57,17 @@ N -180 -500 -180 -400 {lab=B}
 N -180 -400 -180 -300 {lab=B}
 N -180 -300 -180 -170 {lab=B}
 N -180 -170 120 -170 {lab=B}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 1 {name=MXA1 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 1 {name=MXA2 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 1 {name=MXA3 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 1 {name=MXA1 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 1 {name=MXA2 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 1 {name=MXA3 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N -220 -500 -250 -500 {lab=VDD}
 N -220 -400 -250 -400 {lab=VDD}
 N -220 -300 -250 -300 {lab=VDD}
 C {lab_pin.sym} -250 -500 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} -250 -400 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -250 -300 0 0 {name=l6 lab=VDD}
-T {cross pair, L 19.2 against the
-diodes' 20: 4% stronger, which
+T {cross pair, L 19.1 against the
+diodes' 19.9: 4% stronger, which
 gives the latch a small hysteresis} -150 -560 0 0 0.2 0.2 {}
 
 N 220 -600 220 -530 {lab=VDD}
@@ -77,9 +78,9 @@ N 180 -500 180 -400 {lab=A}
 N 180 -400 180 -300 {lab=A}
 N 180 -300 180 -140 {lab=A}
 N 180 -140 -120 -140 {lab=A}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MXB1 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MXB2 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MXB3 L=19.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MXB1 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MXB2 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MXB3 L=19.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 220 -500 250 -500 {lab=VDD}
 N 220 -400 250 -400 {lab=VDD}
 N 220 -300 250 -300 {lab=VDD}
@@ -99,9 +100,9 @@ N 220 -220 300 -220 {lab=B}
 N 300 -220 400 -220 {lab=B}
 N 400 -220 1980 -220 {lab=B}
 N 120 -220 120 -110 {lab=B}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -500 0 1 {name=MLB1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 1 {name=MLB2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -300 0 1 {name=MLB3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -500 0 1 {name=MLB1 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 1 {name=MLB2 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -300 0 1 {name=MLB3 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 400 -500 370 -500 {lab=VDD}
 N 400 -400 370 -400 {lab=VDD}
 N 400 -300 370 -300 {lab=VDD}
@@ -264,9 +265,9 @@ N 2020 -100 2020 -70 {lab=OM}
 N 1980 -500 1980 -400 {lab=B}
 N 1980 -400 1980 -300 {lab=B}
 N 1980 -300 1980 -220 {lab=B}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MOA1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MOA2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MOA3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MOA1 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MOA2 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MOA3 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 2020 -500 2050 -500 {lab=VDD}
 N 2020 -400 2050 -400 {lab=VDD}
 N 2020 -300 2050 -300 {lab=VDD}
@@ -282,9 +283,9 @@ N 2260 -160 2260 -70 {lab=OX}
 N 2300 -500 2300 -400 {lab=A}
 N 2300 -400 2300 -300 {lab=A}
 N 2300 -300 2300 -240 {lab=A}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -500 0 1 {name=MOB1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -400 0 1 {name=MOB2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -300 0 1 {name=MOB3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -500 0 1 {name=MOB1 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -400 0 1 {name=MOB2 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -300 0 1 {name=MOB3 L=19.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 2260 -500 2230 -500 {lab=VDD}
 N 2260 -400 2230 -400 {lab=VDD}
 N 2260 -300 2230 -300 {lab=VDD}

@@ -105,6 +105,13 @@ Where a figure is quoted, the run that showed it is named.
 - Fix: the ratio comes once for each temperature and supply from an AC analysis at the asleep point, and a trial's own fit is only reported. The first AC divider at 0 C came from a transient fallback of the operating point (0.716 against 0.761) and played the cold trials 0.53 dB high, which the new amplitude row caught; the divider now runs at gmin = 1e-14 and refuses a fallback.
 - Run: `signoff sim signoff/virlo.toml trim --corner tt --samples 0`, its trials.txt (2026-12-23).
 
+## Operating point lost at ss after the comparator change
+
+- Seen: with the resized comparators the noise bench and the MEMS divider at ss 0 C 1.62 V found their operating point only by ngspice's transient fallback, which both refuse, so every trim, chain and noise figure at ss was missing. The comparator alone still converged.
+- Cause: the long PMOS load stacks (three W 0.42 devices in series each side) add high-impedance nodes to the asleep point, and at gmin = 1e-14 the whole front end no longer converged at ss. Separately, the kit's W 0.42 PMOS model reports a negative Pclm at L 20 at ss (it is fine at L 19.9 and below), so the diode stacks went to L 19.9 and the cross pair to L 19.1, which keeps their 4% ratio.
+- Fix: the noise bench and the divider run at gmin = 1e-13, which converges at every corner and sets high-pass corners under 0.2 Hz, far below the 600 Hz band.
+- Run: `signoff run signoff/virlo.toml` on the tree of the comparator change (2026-12-23), then `signoff sim signoff/virlo.toml noise --corner ss` and `chain --corner ss` with the fix.
+
 ## Bench set-up faults
 
 - The first stability bench read the AMP2 differential margin by injecting at a transistor drain, and gave 30 degrees where a true loop break in the feedback capacitors gives 83 (tt). It now breaks the loop in both Cf branches with Middlebrook's double injection, checked against a split copy of the netlist to 0.01 degrees (`signoff sim signoff/virlo.toml stab`, tree of commit c6258e3).
