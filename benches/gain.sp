@@ -30,10 +30,10 @@ xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 csfout SFOUT 0 200f
 
 * The default gmin of 1e-12 would set the corners and the settled point in place
-* of the pseudo-resistors. At 1e-15 the open-switch point at ss 0 C is not found, and
-* 1e-14 still sits ten times under the pseudo-resistors at ff 70 C. Where it is
-* comparable to them (tt and below) it raises the measured corners, which errs high.
-.option gmin=1e-14
+* of the pseudo-resistors. Below 1e-13 the open-switch point at ss 0 C is not found.
+* At 1e-13 it is comparable to the pseudo-resistors at ff 70 C and far above them at
+* tt and ss, so it raises the measured corners, which errs high.
+.option gmin=1e-13
 
 .control
 set num_threads=1

@@ -46,8 +46,8 @@ icut_p VSS xafe.AN dc 0 ac 0
 icut_n xafe.AP VSS dc 0 ac 0
 
 * The default gmin of 1e-12 would swamp the pseudo-resistors, and the open-switch
-* point at ss 0 C is lost below 1e-14 (AMP2 then sits on a dead point).
-.option gmin=1e-14
+* point at ss 0 C is lost below 1e-13 (AMP2 then sits on a dead point).
+.option gmin=1e-13
 
 .control
 set num_threads=1
