@@ -66,7 +66,7 @@ pex: layout netlists
 
 # CROSSINGS
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := gain stab trip startup
+CROSSING_BENCHES := gain stab noise trip startup
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \

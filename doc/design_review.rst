@@ -162,7 +162,9 @@ Each finding below is fixed in this tree unless its last column says otherwise.
      - The asleep current had no sign-off figure, because the idle bench's controller as
        kit cells miscounted in its transient.
      - fatal
-     - See Design failures, "Controller as kit cells miscounts in the idle bench".
+     - The idle bench's clock now keeps the breakpoints of every edge, so the transient no
+       longer steps over the kit cells' switching (Design failures, "Controller as kit cells
+       miscounts in the idle bench"). The controller's cells sit on their own measured branch.
      - idle bench: i_asleep_ua with its analog and logic parts, i_disabled_ua
      - yes
    * - RV-3
@@ -181,7 +183,10 @@ Each finding below is fixed in this tree unless its last column says otherwise.
        breaks the 1.6 dB first step, and the W 6, L 3 pair with W 1, L 8 loads gave more
        (mismatch sample 2: 1.72 dB).
      - serious
-     - See the comparator notes below.
+     - The input pair is W 28, L 8 (224 um2 a device, 0.32 mV sigma), each load is a stack
+       of three W 0.42 PMOS in strong inversion (diodes L 19.9, cross pair L 19.1), and the
+       DAC is built of W 1, L 20 units, one an LSB. The first step is 1.45 dB at tt and at
+       most 1.49 dB in the five samples.
      - own rows trim_step_mismatch and trim_monotonic_mismatch (trip bench, 5 samples)
      - yes
    * - RV-5
@@ -200,7 +205,8 @@ Each finding below is fixed in this tree unless its last column says otherwise.
    * - RV-6
      - EN low left the VCM diode string drawing current.
      - minor
-     - See the bias notes below.
+     - An NMOS gated by EN at the foot of the VCM string. With EN low the macro draws
+       0.017 uA at tt, nearly all of it the controller's clocked cells.
      - idle bench: i_disabled_ua (recorded)
      - yes
    * - RV-7
@@ -292,11 +298,13 @@ These departures from the plan were made while building, each for the reason giv
   MEMS node into a false wake (Design failures, "MEMS node drifted after the follower's switch opened").
 - AMP2 has a weak pull on both first-stage outputs during every settle window, because the
   OTA can latch with its outputs and inputs at VSS.
-- The comparator's trim DAC uses one W = 0.5, L = 20 device for each half LSB, weighted with
-  the kit's device multiplier, on a pedestal of 5.5 LSB. With 5 LSB the first step was
-  1.62 dB (trip bench, tt, schematic), over the 1.6 dB step budget.
-- The OA inverters use an LVT NMOS (W = 32, L = 0.6) against an LVT PMOS (W = 32, L = 1.5),
-  behind 8 pF coupling capacitors, and the follower is W = 160, L = 0.5. With the first sizes
+- The comparator's trim DAC sits on a pedestal of 5.5 LSB, built of W = 1, L = 20 units, one
+  instance an LSB (the half LSB of the pedestal is two units in series). With 5 LSB the first
+  step was 1.62 dB (trip bench, tt, schematic), over the 1.6 dB step budget.
+- The OA's gain is a ratio of transconductances (RV-5): LVT inverters (NMOS W = 32, L = 2,
+  PMOS W = 48, L = 3) with LVT diode loads (W = 1, L = 4) on a shared 17 nA sink, behind
+  8 pF of unit MIM capacitors, and AMP2 has Cin/Cf = 4. The follower is W = 160, L = 0.5.
+  Before this, the OA's inverters were W = 32 against L = 0.6 and 1.5. With the first sizes
   the chain gain was 46 dB (gain bench, tt, schematic) and the input noise about 15 uVrms
   (diagnostic .noise run, Design failures, "Input noise three times the limit"), nearly all of it flicker noise
   of the OA's NMOS. The LVT NMOS has about a fifth of the standard device's flicker noise

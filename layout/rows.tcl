@@ -157,6 +157,19 @@ proc rows {rows rowbase left} {
     return $highest
 }
 
+# CAPACITOR UNITS
+# A 22 x 22 um MIM unit centred on (x, y); a dummy has its top plate shorted onto its own
+# bottom plate, and its bottom plate taken sideways to the VSS column at xs.
+proc mim {name x y} {
+    box [expr {$x - 2386}] [expr {$y - 2240}] [expr {$x - 2386}] [expr {$y - 2240}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22 nx 1 ny 1
+}
+proc dummy {x y xs} {
+    rect metal4 [expr {$x + 2000}] [expr {$y - 200}] [expr {$x + 2300}] [expr {$y + 200}]
+    set edge [expr {$xs < $x ? $x - 2386 : $x + 2386}]
+    rect metal3 [expr {min($xs, $edge)}] [expr {$y - 1000}] [expr {max($xs, $edge)}] [expr {$y + 1000}]
+}
+
 # PORTS AND OUTPUT
 proc pin {net number x y layer halfx halfy} {
     box [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]

@@ -42,14 +42,9 @@ for {set r 0} {$r < 2} {incr r} {
     set yc [expr {$ay + $r * $pitchy}]
     for {set k 0} {$k < 8} {incr k} {
         set xc [column $k]
-        box [expr {$xc - 2386}] [expr {$yc - 2240}] [expr {$xc - 2386}] [expr {$yc - 2240}]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C${r}${k} w 22 l 22 nx 1 ny 1
+        mim C${r}${k} $xc $yc
         if {$k == 0 || $k == 7} {
-            # dummy: top plate onto its own bottom plate, bottom plate to VSS
-            rect metal4 [expr {$xc + 2000}] [expr {$yc - 200}] [expr {$xc + 2300}] [expr {$yc + 200}]
-            set xs [expr {$k == 0 ? $xvss : $xvssr}]
-            set edge [expr {$k == 0 ? $xc - 2386 : $xc + 2386}]
-            rect metal3 [expr {min($xs, $edge)}] [expr {$yc - 1000}] [expr {max($xs, $edge)}] [expr {$yc + 1000}]
+            dummy $xc $yc [expr {$k == 0 ? $xvss : $xvssr}]
             continue
         }
         set unit [lindex $pattern $r [expr {$k - 1}]]

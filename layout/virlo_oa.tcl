@@ -91,14 +91,9 @@ for {set r 0} {$r < 4} {incr r} {
     set yc [expr {$ay + $r * $pitchy}]
     for {set c 0} {$c < 6} {incr c} {
         set xc [expr {$ax + $c * $pitchx}]
-        box [expr {$xc - 2386}] [expr {$yc - 2240}] [expr {$xc - 2386}] [expr {$yc - 2240}]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C${r}${c} w 22 l 22 nx 1 ny 1
+        mim C${r}${c} $xc $yc
         if {$c == 0 || $c == 5} {
-            # dummy: top plate onto its own bottom plate, bottom plate to VSS
-            rect metal4 [expr {$xc + 2000}] [expr {$yc - 200}] [expr {$xc + 2300}] [expr {$yc + 200}]
-            set xs [expr {$c == 0 ? $xvss : $xvssr}]
-            set edge [expr {$c == 0 ? $xc - 2386 : $xc + 2386}]
-            rect metal3 [expr {min($xs, $edge)}] [expr {$yc - 1000}] [expr {max($xs, $edge)}] [expr {$yc + 1000}]
+            dummy $xc $yc [expr {$c == 0 ? $xvss : $xvssr}]
             continue
         }
         set kind [lindex $pattern $r [expr {$c - 1}]]

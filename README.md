@@ -3,15 +3,16 @@
 Virlo is an always-on acoustic wake-up macro for a SKY130 microcontroller. It watches a
 capacitive MEMS microphone while the core sleeps and raises WUP when sound rises above a
 threshold that is trimmed once on the production tester. It has no envelope detector: a
-source follower, an open-loop amplifier (OA) and a capacitive-feedback amplifier (AMP2)
-raise the tone by about 40 dB, and two continuous-time comparators with a trimmed offset
+source follower, an open-loop amplifier (OA) whose gain is a ratio of transconductances and
+a capacitive-feedback amplifier (AMP2) raise the tone by about 40 dB, and two
+continuous-time comparators with a trimmed offset
 turn every crossing of that offset into an edge. A SystemVerilog wake controller asserts
 WUP on the first edge and releases it after a programmable silence.
 
 ```
  MEMS ──┬──[SF]──SFOUT──┬─ (main channel, later)
         │   LP/NP mode  │
-  pseudo-R + switch     └─[C]─┬─[OA: inverter pair, CMFB]═[AMP2: Cin/Cf = 2, 2-stage OTA]═╦═[CMP0 + trim DAC]── CMP0
+  pseudo-R + switch     └─[C]─┬─[OA: inverters, diode loads, CMFB]═[AMP2: Cin/Cf = 4, 2-stage OTA]═╦═[CMP0 + trim DAC]── CMP0
         VB_SF                 └ pseudo-R + switch (each side)   └ pseudo-R + switch          ╚═[CMP1 + trim DAC]── CMP1
  IBIAS ─[BIAS: mirrors, VCM, VB_SF, BIAS_OK, power-down, switch drivers]── BIAS_OK              (inputs swapped)
  CLK, EN, HOLD[2:0] ─────────[CTRL: edge capture, synchroniser, hold, settle windows]◄── CMP0, CMP1
@@ -35,38 +36,53 @@ WUP on the first edge and releases it after a programmable silence.
 
 ## Results
 
-The figures below come from one `signoff run signoff/virlo.toml` on the tree of commit
-d8af14b (2026-12-22), on the schematics with estimated wire loads (no block is drawn yet).
+The figures below come from `.ci/run` (that is `make check`, whose `signoff run` covers
+every configuration) on a clean clone of commit e2731a2 (2026-12-23) with an empty HOME.
+The OA and AMP2 are simulated as extracted from their layouts (capacitance only); the
+follower, comparators, bias and the controller are simulated from their schematics.
 Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with five mismatch
-samples at tt where a row asks for them.
+samples at tt where a row asks for them. `signoff run signoff/virlo.toml` ended SIGNOFF OPEN,
+with only the model's row open; `signoff/virlo_oa.toml` and `signoff/virlo_amp2.toml`
+ended SIGNOFF PASS.
 
-| Figure | Limit | tt | ss | ff | Status |
+| Figure | Limit | tt | ss | ff | Samples at tt |
 |---|---|---|---|---|---|
-| Whole chain works (function) | 1 | 1 | 1 | 1 | met |
-| Latency, 1 mV tone to WUP | 2 ms | 0.16 ms | 0.16 ms | 0.19 ms | met |
-| Latency with the tone on at switch release | 2 ms | 0.50 ms | 1.26 ms | 0.53 ms | met (own row) |
-| ARMED after EN | 3 ms | 1.28 ms | 1.28 ms | 1.28 ms | met |
-| Silence after ARMED with no WUP | 2 ms | 2.71 ms | 2.71 ms | 2.71 ms | met, also in 5 samples |
-| Silence after the fall at the shortest hold | 2 ms | 4.81 ms | 4.81 ms | 4.81 ms | met, also in 5 samples |
-| Trimmed threshold at the corner | 150 to 450 uV | 393 uV | 402 uV | 421 uV | met; samples 266 to 367 uV |
-| Trimmed threshold at 0 C | 150 to 450 uV | 235 uV | 402 uV | 275 uV | met; samples 247 to 424 uV |
-| Trimmed threshold at 70 C | 150 to 450 uV | 401 uV | 406 uV | 421 uV | missed in sample 4 (481 uV) |
-| Untrimmed threshold, code 5 | recorded | 302 uV | | | |
-| Input noise, 600 Hz to 2 kHz | 5 uVrms | 4.03 | 3.77 | 4.55 | met |
-| AMP2 phase margin | 60 deg | 83 | 82 | 90 | met |
-| AMP2 and OA CMFB phase margins | 45 deg | 69, 102 | 69, 112 | 71, 93 | met |
-| Power-up with EN high: ARMED, latency | 3 ms, 2 ms | 0.84, 0.17 ms | 0.99, 0.14 ms | 0.74, 0.20 ms | met |
-| Asleep current | 3.0 uA | no figure | | | open, see signoff/pending |
-| Trim step, span | 1.6 dB, 12 dB | 1.43, 12.7 | 1.45, 12.7 | 1.37, 12.8 | met; sample 2 step 1.72 dB |
-| Chain gain drift, 27 C to corner | 1 dB | 0 | +0.20 | -2.03 | missed at ff (own row) |
-| Controller bench failures, checks | 0, 1000 | 0, 94818 | | | met |
-| Controller slack, slow and fast | 0 ns | setup 24412, hold 0.18 (slow); hold 0.10 (fast) | | | met, 0 route violations |
+| Whole chain works (function) | 1 | 1 | 1 | 1 | |
+| Latency, 1 mV tone to WUP | 2 ms | 0.19 ms | 0.16 ms | 0.19 ms | |
+| Latency with the tone on at switch release (own row) | 2 ms | 0.50 ms | 0.50 ms | 0.53 ms | |
+| ARMED after EN | 3 ms | 1.28 ms | 1.28 ms | 1.28 ms | |
+| Silence after ARMED with no WUP | 2 ms | 2.71 ms | 2.71 ms | 2.71 ms | 2.71 ms |
+| Silence after the fall at the shortest hold | 2 ms | 4.81 ms | 4.81 ms | 4.81 ms | 4.81 ms |
+| Trimmed threshold at the corner | 150 to 450 uV | 283 uV | 254 uV | 378 uV | 300 uV in each |
+| Trimmed threshold at 0 C | 150 to 450 uV | 252 uV | 254 uV | 260 uV | 256 to 279 uV |
+| Trimmed threshold at 70 C | 150 to 450 uV | 337 uV | 315 uV | 378 uV | 357 to 372 uV |
+| Untrimmed threshold, code 5 (recorded) | none | 355 uV | 284 uV | 494 uV | 268 to 392 uV |
+| Trial amplitude at MEMS against wanted (own rows) | 0.1 dB | 0.046 dB | 0.042 dB | 0.040 dB | 0.008 to 0.045 dB |
+| Input noise, 600 Hz to 2 kHz | 5 uVrms | 4.06 | 3.78 | 4.63 | |
+| AMP2 phase margin | 60 deg | 96 | 95 | 100 | |
+| AMP2 and OA CMFB phase margins | 45 deg | 59, 100 | 59, 100 | 60, 90 | |
+| Power-up with EN high: ARMED, latency | 3 ms, 2 ms | 0.84, 0.20 ms | 0.99, 0.17 ms | 0.74, 0.23 ms | |
+| Asleep current, VDD plus IBIAS | 3.0 uA (stretch 1.5) | 1.478 uA | | | |
+| Chain gain drift, 27 C to the corner (own row) | 1 dB | 0.00 | -0.07 | -0.31 | |
+| Trim step, span (own rows) | 1.6 dB, 12 dB | 1.45, 12.8 | 1.40, 12.6 | 1.44, 13.1 | steps 1.31 to 1.49 dB |
+| OA alone, 1 kHz gain into AMP2's input (drawn block) | 27 to 31 dB | 28.4 | 28.4 | 27.5 | |
+| AMP2 alone, phase margin (drawn block) | 60 deg | 95 | 93 | 99 | |
+| Controller bench failures, checks | 0, 1000 | 0, 94818 | | | |
+| Controller slack, slow and fast | 0 ns | setup 24412, hold 0.18 (slow); hold 0.10 (fast) | | | 0 route violations |
 
-Simulation time (DR-9): in the run above, with eight benches sharing the machine, `chain`
-took 5.0 and `trim` 4.5 CPU seconds per simulated millisecond at tt; in the CI run
-they took 4.4 and 4.4. The budget is 3. `.ci/run` on a clean clone of commit c302958, with
-an empty HOME, took 12 min 19 s of wall time and 80 CPU minutes on 8 cores, and ended
-SIGNOFF OPEN.
+The asleep current splits into 1.461 uA of analog (IBIAS included) and 0.017 uA of logic,
+and the macro draws 0.017 uA with EN low (idle bench at tt). The trimmed threshold in the
+samples is 300 uV in each because the test tone that kept the code is the lowest amplitude
+seen to wake, with a silent trial less than 0.5 dB below it. The stretch window of 200 to
+350 uV is missed at ff (378 uV at 70 C and 1.98 V).
+
+The drawn OA takes 37035 um2 and AMP2 31695 um2, mostly unit MIM capacitors. Their
+layouts are in doc/figures/virlo_oa_layout.png and doc/figures/virlo_amp2_layout.png.
+
+CPU time: that `.ci/run` took 12 min 53 s of wall time and 78 CPU-minutes on 8 cores. With
+all benches running at once, the chain netlist simulated at 4.8 to 5.3 CPU seconds per
+simulated millisecond (`chain` at tt 5.31), against a budget of 3; the eight `trim` runs took
+3.9 to 5.0 CPU-minutes each, the eight `chain` runs 1.8 to 1.9 and the `idle` bench 4.6.
 
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.
@@ -77,9 +93,14 @@ The threshold is trimmed once on the tester at 27 C and 1.8 V with a 300 uV peak
 tone at the MEMS node. Each trial must be run as follows, and both the `chain` and `trim`
 benches run it so:
 
-1. With the tone off, raise EN and wait for ARMED.
+1. With the tone off, raise EN and wait for ARMED (the benches start the tone 1.45 ms after EN).
 2. Start the tone, and read WUP over the next 2 ms.
 3. Stop the tone and lower EN before the next trial.
+
+The tone is set at the source from a divider from the source to MEMS that is measured once
+for each temperature and supply, at the asleep, armed operating point. A trial that wakes
+must never be used to re-estimate it, because the follower's mode step at WUP moves the MEMS
+node. The benches fit each trial's peak at MEMS up to its first WUP rise and report it.
 
 The four trials set the code bits from the top down, and a bit is kept when the part still
 wakes. A tone left on while EN is pulsed would be stored as offset when AMP2's settle switch
@@ -88,9 +109,10 @@ opens, at a random phase, and the search would end near code 0 or code 15.
 ## Getting started
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, read
-`signoff help`), ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang,
-OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
-Python 3.11 with pytest runs the measurement code.
+`signoff help`), ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, Yosys with
+read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
+Python 3.11 with pytest runs the measurement code, and KLayout's Python module
+(`$PYTHON_EXE`) draws the layout pictures.
 
 ```
 make chain        # whole chain at tt: tester trim, then enable, silence, burst, silence
@@ -100,20 +122,25 @@ make check        # pytest, then signoff run on every configuration in signoff/
 `make chain CORNER=ss` and `make trim CORNER=ff` run other corners. `make logic` and
 `make flow` run the controller's testbench and its OpenROAD flow. `make noise`, `make gain`,
 `make stab`, `make trip`, `make idle` and `make startup` run one bench at one corner.
+`make layout` draws the OA and AMP2 into build/layout, `make pex` extracts them with
+`signoff extract`, and `make crossings` runs each block's shortest bench at the crossings
+of the operating ranges (results in doc/crossings.md). `$PYTHON_EXE doc/plot_layouts.py`
+redraws the layout pictures after `make layout`.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which is where this first cut stands.
+everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: virlo_sf, virlo_oa, virlo_amp2, virlo_cmp, virlo_bias |
+| layout/ | Magic Tcl scripts of the drawn OA and AMP2, and their shared row helpers |
 | spice/ | SPICE above the leaves: virlo_afe, virlo, the d_cosim wrapper of the controller |
 | rtl/ | virlo_ctrl.sv, its testbench and the d_cosim top |
 | benches/ | ngspice decks and command benches |
 | virlo/ | Python measurement, tester trial and trim search |
 | flow/ | Yosys synthesis to sky130_fd_sc_hd, its SPICE writer, the OpenROAD configuration |
-| signoff/ | sign-off configuration, the copied limits file, the pending list |
-| tests/ | pytest cases |
-| doc/ | design review, design failures |
+| signoff/ | sign-off configurations (the macro, the drawn OA and AMP2), the copied limits file, the pending list |
+| tests/ | pytest cases, and tests/faults/ with the planted faults |
+| doc/ | design review, design failures, crossings, layout pictures and their script |

@@ -105,6 +105,13 @@ Where a figure is quoted, the run that showed it is named.
 - Fix: the ratio comes once for each temperature and supply from an AC analysis at the asleep point, and a trial's own fit is only reported. The first AC divider at 0 C came from a transient fallback of the operating point (0.716 against 0.761) and played the cold trials 0.53 dB high, which the new amplitude row caught; the divider now runs at gmin = 1e-14 and refuses a fallback.
 - Run: `signoff sim signoff/virlo.toml trim --corner tt --samples 0`, its trials.txt (2026-12-23).
 
+## Comparator offset broke the first trim step
+
+- Seen: mismatch sample 2 of the trip bench had a 1.72 dB first step (limit 1.6). With the DAC switched off, the comparator's offset sigma was 1.62 mV over 100 mismatch samples, and its hysteresis ranged from 0.4 to 9 mV.
+- Cause: the 5.5 LSB pedestal puts code 0 near 16 mV, so about 1.5 mV of offset takes the first step over 1.6 dB. The W 1, L 8 loads were near weak inversion and reached the input almost one for one, and their mismatch also set the cross-to-diode ratio, hence the hysteresis. The W 6, L 3 pair added 1.1 mV.
+- Fix: a W 28, L 8 pair, loads of three W 0.42 PMOS in series in strong inversion, output copies of the same stack, and MREF at L 17 for a 6% larger LSB. The offset sigma is 0.42 mV over 100 samples, and the five samples of CI give steps of 1.31 to 1.49 dB. The inputs now load each AMP2 output with about 1.4 pF at tt (2.4 pF at ss), and one comparator costs about twice the simulation time of the first one.
+- Run: `signoff sim signoff/virlo.toml trip` at tt (5 samples), ss and ff, and a DAC-off ngspice deck over 100 seeds, on the tree that became the comparator commit (2026-12-23, schematic); the trip rows of `.ci/run` on commit e2731a2.
+
 ## Operating point lost at ss after the comparator change
 
 - Seen: with the resized comparators the noise bench and the MEMS divider at ss 0 C 1.62 V found their operating point only by ngspice's transient fallback, which both refuse, so every trim, chain and noise figure at ss was missing. The comparator alone still converged.
