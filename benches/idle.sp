@@ -53,7 +53,10 @@ xpin_hold0 VIO HOLD0 VIO VSS board_pin
 xmems VSS MEMS board_mems
 
 * MACRO
-xdut VDD VSS MEMS SFOUT IBIAS CLK EN TRIM3 TRIM2 TRIM1 TRIM0 HOLD2 HOLD1 HOLD0 WUP ARMED virlo
+* The controller's supply pin goes through its own ammeter to the macro's VDD.
+vlogic VDD VDD_LOGIC 0
+xdut VDD VDD_LOGIC VSS MEMS SFOUT IBIAS CLK EN TRIM3 TRIM2 TRIM1 TRIM0 HOLD2 HOLD1 HOLD0 WUP ARMED
++ virlo_core
 csfout SFOUT 0 200f
 cwup WUP 0 50f
 carmed ARMED 0 50f
@@ -73,7 +76,7 @@ carmed ARMED 0 50f
 .option method=gear klu
 
 .save v(WUP) v(ARMED) v(xdut.BIAS_OK) v(xdut.xctrl.reset_n) v(HALF)
-+ v(xdut.xafe.VBP) v(xdut.xafe.VBN) i(vmeasure) i(vmeasure_bias) i(v.xdut.xctrl.vcells)
++ v(xdut.xafe.VBP) v(xdut.xafe.VBN) i(vmeasure) i(vmeasure_bias) i(vlogic)
 .control
 set num_threads=1
 set good = 0
@@ -105,7 +108,7 @@ let asleep_to = asleep_from + 17 * period
 meas tran armed_min min v(ARMED) from=$&asleep_from to=$&asleep_to
 meas tran i_macro avg i(vmeasure) from=$&asleep_from to=$&asleep_to
 meas tran i_reference avg i(vmeasure_bias) from=$&asleep_from to=$&asleep_to
-meas tran i_cells avg i(v.xdut.xctrl.vcells) from=$&asleep_from to=$&asleep_to
+meas tran i_cells avg i(vlogic) from=$&asleep_from to=$&asleep_to
 
 * DISABLED WINDOW
 * The cells settle within a period of EN falling, and their clock load is the
@@ -113,7 +116,7 @@ meas tran i_cells avg i(v.xdut.xctrl.vcells) from=$&asleep_from to=$&asleep_to
 let disabled_from = disable_at + period
 let disabled_to = disabled_from + 2 * period
 meas tran armed_disabled max v(ARMED) from=$&disabled_from to=$&disabled_to
-meas tran i_cells_disabled avg i(v.xdut.xctrl.vcells) from=$&disabled_from to=$&disabled_to
+meas tran i_cells_disabled avg i(vlogic) from=$&disabled_from to=$&disabled_to
 
 * CHECKS
 * An avg outside the run reads 0 without an error, so both windows are placed
@@ -169,7 +172,7 @@ if $good > 0
   if v(xdut.xafe.VBP) < 2 * v(HALF) - 0.01 or v(xdut.xafe.VBN) > 0.01 or v(xdut.BIAS_OK) > 0.01
     echo "idle: the bias did not power down at the operating point with EN low"
   else
-    let i_analog_disabled = i(vmeasure) + i(vmeasure_bias) - i(v.xdut.xctrl.vcells)
+    let i_analog_disabled = i(vmeasure) + i(vmeasure_bias) - i(vlogic)
     let i_disabled_ua = (i_analog_disabled + $disabled_logic) * 1e6
     echo "i_disabled_ua = $&i_disabled_ua"
   end

@@ -130,7 +130,9 @@ Review of the first cut
 -----------------------
 
 The first cut, once built, was reviewed against the specification and its own benches.
-Each finding below is fixed in this tree unless its last column says otherwise.
+Each finding below is fixed in this tree unless its last column says otherwise. Figures of
+the fixed design come from `.ci/run` on a clean clone of the commit named in the README's
+results (OA and AMP2 extracted, the rest schematic) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +258,8 @@ reviewer simulated the OA alone with ideal bias, and AMP2 as a behavioural OTA.
      - The stability bench drives AMP2 from the OA netlist and loads it with both
        comparators, and AMP2's own bench drives it through 3 Mohm with 1.5 pF on each
        output. AMP2's margins stayed above 90 deg (differential) and 56 deg (CMFB) with
-       1.5 pF added to each output, so it was not recompensated.
+       1.5 pF added to each output (stab bench at tt, ss and ff on the schematic,
+       2026-12-23), so it was not recompensated.
      - stab bench (amp2_stability, amp2_cmfb_stability); amp2 bench (amp2_phase_margin)
      - yes
    * - OA-2
@@ -279,8 +282,9 @@ reviewer simulated the OA alone with ideal bias, and AMP2 as a behavioural OTA.
        with ideal bias is flat to 0.1 dB from 27 to 70 C at ff.
      - minor
      - In the macro at ff the PMOS input's gds rises 51% from 27 to 70 C (0.046 to
-       0.070 uS) and its gm, in moderate inversion, falls less than the diode's; with the
-       drawn OA the chain's 1 kHz gain at ff 70 C is 0.42 dB under its 27 C value.
+       0.070 uS) and its gm, in moderate inversion, falls less than the diode's (operating
+       point of the gain bench at ff, schematic). With the drawn OA the chain's 1 kHz gain
+       at ff 70 C is 0.31 dB under its 27 C value.
      - own row gain_drift
      - yes
 

@@ -10,8 +10,7 @@ PORTS = (
     "CLK EN BIAS_OK CMP1 CMP0 HOLD2 HOLD1 HOLD0 "
     "WUP ARMED NORMAL SETTLE_SF SETTLE_OA SETTLE_AMP2 VDD VSS"
 ).split()
-CELL_SUPPLY = "VDD_CELLS"
-POWER = {"VPWR": CELL_SUPPLY, "VPB": CELL_SUPPLY, "VGND": "VSS", "VNB": "VSS"}
+POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}  # may be left out
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
@@ -70,9 +69,7 @@ def read_netlist(text, top=TOP):
 
 
 def to_spice(cells, orders, top=TOP, ports=PORTS):
-    # The cells sit on their own branch of VDD through a 0 V source, so that a
-    # bench can read the logic's share of the supply current.
-    lines = [f".subckt {top} {' '.join(ports)}", f"vcells VDD {CELL_SUPPLY} 0"]
+    lines = [f".subckt {top} {' '.join(ports)}"]
     used_names = set()
     open_count = 0
     for cell_type, instance, connections in cells:

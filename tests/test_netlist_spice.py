@@ -43,14 +43,14 @@ def spice_lines(verilog=VERILOG, ports=("CLK", "CMP0", "VDD", "VSS")):
 
 def test_pins_follow_the_kit_order_not_the_verilog_order():
     lines = spice_lines()
-    assert "Xstate_0 CLK _003_ reset_n VSS VSS VDD_CELLS VDD_CELLS state_0 sky130_fd_sc_hd__dfrtp_1" in lines
-    assert "X_104_ state_0 CMP0 VSS VSS VDD_CELLS VDD_CELLS _003_ sky130_fd_sc_hd__nand2_1" in lines
+    assert "Xstate_0 CLK _003_ reset_n VSS VSS VDD VDD state_0 sky130_fd_sc_hd__dfrtp_1" in lines
+    assert "X_104_ state_0 CMP0 VSS VSS VDD VDD _003_ sky130_fd_sc_hd__nand2_1" in lines
 
 
-def test_cells_sit_on_their_own_measured_supply_branch():
+def test_the_subcircuit_holds_only_cells():
     lines = spice_lines()
     assert lines[0] == ".subckt tiny CLK CMP0 VDD VSS"
-    assert lines[1] == "vcells VDD VDD_CELLS 0"
+    assert all(line.startswith("X") for line in lines[1:-1])
     assert lines[-1] == ".ends tiny"
 
 

@@ -122,7 +122,7 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_w
     # A trial ends at the first WUP rise, since nothing after it is read.
     ending = [f"stop when v(WUP) > {vdd / 2:g}"] if stop_on_wake else []
     control = "\n".join([
-        ".save v(WUP) v(ARMED) v(MEMS) v(xdut.CMP0) v(xdut.CMP1)",
+        ".save v(WUP) v(ARMED) v(MEMS) v(xdut.xcore.CMP0) v(xdut.xcore.CMP1)",
         ".control",
         "set num_threads=1",
         *ending,
@@ -130,8 +130,8 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_w
         "let wup = v(WUP)",
         "let armed = v(ARMED)",
         "let mems = v(MEMS)",
-        "let cmp0 = v(xdut.CMP0)",
-        "let cmp1 = v(xdut.CMP1)",
+        "let cmp0 = v(xdut.xcore.CMP0)",
+        "let cmp1 = v(xdut.xcore.CMP1)",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

@@ -119,6 +119,13 @@ Where a figure is quoted, the run that showed it is named.
 - Fix: the noise bench and the divider run at gmin = 1e-13, which converges at every corner and sets high-pass corners under 0.2 Hz, far below the 600 Hz band.
 - Run: `signoff run signoff/virlo.toml` on the tree of the comparator change (2026-12-23), then `signoff sim signoff/virlo.toml noise --corner ss` and `chain --corner ss` with the fix.
 
+## Drawn OA lost 0.8 dB to its own wiring
+
+- Seen: the first extraction of the drawn OA gave 27.3 dB at ff and 28.1 dB at tt, against 28.1 and 28.9 dB for its schematic (OA bench, `signoff run signoff/virlo_oa.toml`).
+- Cause: the metal2 lanes and metal3 risers of OUTN and GA (and of OUTP and GB) ran side by side, and their 23 fF of coupling is multiplied by the OA's gain of about 30, which loads the 8 pF coupling capacitor.
+- Fix: the lanes of every row and the risers of the channel are ordered with the gates at one end and the outputs at the other. The coupling fell to 9 fF, most of it inside the settle switches and pseudo-resistors, and the extracted OA gives 28.4, 28.4 and 27.5 dB at tt, ss and ff.
+- Run: `signoff run signoff/virlo_oa.toml` before and after the change (2026-12-23, extracted).
+
 ## Bench set-up faults
 
 - The first stability bench read the AMP2 differential margin by injecting at a transistor drain, and gave 30 degrees where a true loop break in the feedback capacitors gives 83 (tt). It now breaks the loop in both Cf branches with Middlebrook's double injection, checked against a split copy of the netlist to 0.01 degrees (`signoff sim signoff/virlo.toml stab`, tree of commit c6258e3).
@@ -126,4 +133,7 @@ Where a figure is quoted, the run that showed it is named.
 - The controller's testbench waited without a bound for WUP to fall and for the reference model to return to listening, so a controller stuck awake hung it. Both waits now end after 2000 periods and count a failure.
 - A `.control` block cannot read `.param` values, so the start-up bench repeats the ramp end and tone onset as numbers.
 - ngspice's `.ic` does not take expressions such as `{vdd}`, so the idle bench forces its flops with numbers.
+- The stability bench read the transconductance of the devices that close the common-mode loops by their schematic names, which an extracted cell does not keep. It is now a command bench that finds each device by its drain and gate nets in the netlist it is given (`signoff sim signoff/virlo.toml stab`, 2026-12-23).
+- A trial that ends at the first WUP rise is reported by ngspice with a 'pause requested' or an iteration-limit line after 'condition met'. The log check drops that line only where a stop was asked for (trim bench at ff, 2026-12-23).
+- The idle bench split the current with a 0 V source inside the controller's netlist. The controller's supply is now a pin of the macro's core (VDD_LOGIC, tied to VDD in the macro), and the ammeter sits on the board.
 - The sign-off tool runs ngspice with `ngbehavior=hsa`. Development runs without it gave different mismatch results, which hid the AMP2 latch above.
