@@ -37,7 +37,8 @@ WUP on the first edge and releases it after a programmable silence.
 ## Results
 
 The figures below come from `.ci/run` (that is `make check`, whose `signoff run` covers
-every configuration) on a clean clone of commit e2731a2 (2026-12-23) with an empty HOME.
+every configuration) on a clean clone of commit 1f236dd (2026-12-23) with an empty HOME.
+An earlier run on commit e2731a2 gave the same figures.
 The OA and AMP2 are simulated as extracted from their layouts (capacitance only); the
 follower, comparators, bias and the controller are simulated from their schematics.
 Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with five mismatch
@@ -79,10 +80,11 @@ seen to wake, with a silent trial less than 0.5 dB below it. The stretch window 
 The drawn OA takes 37035 um2 and AMP2 31695 um2, mostly unit MIM capacitors. Their
 layouts are in doc/figures/virlo_oa_layout.png and doc/figures/virlo_amp2_layout.png.
 
-CPU time: that `.ci/run` took 12 min 53 s of wall time and 78 CPU-minutes on 8 cores. With
-all benches running at once, the chain netlist simulated at 4.8 to 5.3 CPU seconds per
-simulated millisecond (`chain` at tt 5.31), against a budget of 3; the eight `trim` runs took
-3.9 to 5.0 CPU-minutes each, the eight `chain` runs 1.8 to 1.9 and the `idle` bench 4.6.
+CPU time: that `.ci/run` took 9 min 35 s of wall time and 66 CPU-minutes on 8 cores (the
+run on e2731a2 took 12 min 53 s and 78 CPU-minutes). With all benches running at once, the
+chain netlist simulated at 3.9 to 4.5 CPU seconds per simulated millisecond (`chain` at tt
+4.46), against a budget of 3; the eight `trim` runs took 3.2 to 4.1 CPU-minutes each, the
+eight `chain` runs 1.5 to 1.6 and the `idle` bench 4.0.
 
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.
