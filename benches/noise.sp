@@ -46,7 +46,7 @@ set wr_vecnames
 option numdgt=9
 
 * GAIN AT THE SETTLED POINT
-ac dec 40 600 2000
+ac lin 141 600 2000
 let gain_mems = mag(v(xafe.AP, xafe.AN) / v(MEMS))
 let gain_source = mag(v(MEMS))
 wrdata gain.dat gain_mems gain_source
@@ -57,7 +57,7 @@ wrdata gain.dat gain_mems gain_source
 * then fails, and ngspice falls back to a transient that leaves the chain dead.
 * The analysis leaves the spectra in the plot before the integrals. Every device
 * spectrum is kept so that the density can be split by block.
-noise v(xafe.AP, xafe.AN) vtone dec 40 600 2000 1
+noise v(xafe.AP, xafe.AN) vtone lin 141 600 2000 1
 setplot previous
 wrdata spectrum.dat all
 .endc

@@ -1,15 +1,19 @@
 Comparator trip point against trim code
+.include $ROOT/benches/board.sp
 .include build/xschem/virlo_cmp.spice
+.include build/xschem/virlo_bias.spice
 
 * SUPPLY AND BIAS
-* Bias units copy 25 nA each, as the bias block delivers them.
+* VBP and VBN come from the bias block and the board's reference, as in the macro.
 vdd VDD 0 {vdd}
 vddc VDDC VDD 0
-ibp VBP 0 100n
-xdbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-ibn VDD VBN 100n
-xdbn VBN VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-vcm VCM 0 {vdd/2}
+vss VSS 0 0
+xibias IBIAS VDD board_ibias
+ven EN 0 {vdd}
+vsettle SETTLE 0 0
+vnormal NORMAL 0 0
+xbias VDD VSS IBIAS EN SETTLE SETTLE SETTLE NORMAL VBP VBN VCM VB_SF BIAS_OK
++ SW_SF SW_SFB SW_OA SW_OAB SW_AMP2 SW_AMP2B NP NPB virlo_bias
 vhalf HALF 0 {vdd/2}
 
 * RUN SELECTION

@@ -49,6 +49,15 @@ def test_density_between_grid_points_follows_a_power_law():
         noise.at_frequency(frequencies, [4e-7, 1e-7], 3000.0)
 
 
+def test_a_grid_short_of_the_band_is_refused():
+    short = [600.0 * (2000.0 / 600.0) ** (i / 40) for i in range(40)]
+    with pytest.raises(ValueError, match="not over the band"):
+        noise.check_band(short)
+    with pytest.raises(ValueError, match="not over the band"):
+        noise.check_band([630.0, 2000.0])
+    noise.check_band([600.0, 1000.0, 2000.0])
+
+
 # DEVICES AND BLOCKS
 def test_sources_of_a_device_are_not_devices():
     names = ["m.xafe.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt",

@@ -10,6 +10,7 @@ from .spice import SpiceError, read_table
 BLOCKS = {"xsf": "sf", "xoa": "oa", "xamp2": "amp2", "xcmp0": "cmp", "xcmp1": "cmp",
           "xbias": "bias", "xibias": "board"}
 GAIN_TOLERANCE = 0.01  # relative, AC gain against the gain inside the noise analysis
+BAND = (600.0, 2000.0)
 DENSITY_FREQUENCY = 1e3
 
 
@@ -117,8 +118,17 @@ def read_spectra(path):
     return table["time"], table["onoise_spectrum"], table["inoise_spectrum"], spectra
 
 
+def check_band(frequencies, band=BAND):
+    """A logarithmic sweep stops at its last point under the stop frequency, so the grid must
+    reach both ends of the band."""
+    if abs(frequencies[0] / band[0] - 1) > 1e-6 or abs(frequencies[-1] / band[1] - 1) > 1e-6:
+        raise ValueError(f"the grid runs from {frequencies[0]:g} to {frequencies[-1]:g} Hz, "
+                         f"not over the band {band[0]:g} to {band[1]:g} Hz")
+
+
 def analyse(frequencies, output, source_referred, spectra, gain_mems, gain_source):
     """Integrated input noise, block shares and the 1 kHz densities, all referred to the MEMS node."""
+    check_band(frequencies)
     check_gain([m * s for m, s in zip(gain_mems, gain_source)], refer(output, source_referred))
     for index, total in enumerate(output):
         summed = math.sqrt(sum(density[index] ** 2 for density in spectra.values()))

@@ -25,17 +25,21 @@ def guess(centre, span):
     return centre * db(span[0]), centre * db(span[1])
 
 
-def main():
-    setup = Setup.from_environment()
+def trimmed(setup):
+    """The tester's code search at 27 C and 1.8 V, then the threshold at the corner."""
     search = transistor_tester(setup, "search", TRIM_TEMP, TRIM_VDD)
     code = trim_code(search)
-    figures = {"code": code}
-
     at_trim = setup.temp == TRIM_TEMP and setup.vdd == TRIM_VDD
     corner = search if at_trim else transistor_tester(setup, "corner", setup.temp, setup.vdd)
-    testers = [search] if at_trim else [search, corner]
     thr = corner.threshold(code, *guess(TRIM_PEAK, TRIMMED if at_trim else TO_CORNER))
-    figures["thr_uv"] = thr * 1e6
+    return code, thr, ([search] if at_trim else [search, corner])
+
+
+def main():
+    setup = Setup.from_environment()
+    code, thr, testers = trimmed(setup)
+    corner = testers[-1]
+    figures = {"code": code, "thr_uv": thr * 1e6}
     for name, temp, span in [("thr_cold_uv", COLD, TO_COLD), ("thr_hot_uv", HOT, TO_HOT)]:
         if setup.temp == temp:
             figures[name] = thr * 1e6
