@@ -10,6 +10,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import BenchError, count_differences, parse_figures, read_trace  # noqa: E402
+
 CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
 DESIGN = "virlo_ctrl"
@@ -21,8 +25,21 @@ FIGURES = (
     "setup_slack_fast_ns",
     "hold_slack_fast_ns",
     "route_violations",
+    "gate_failures",
+    "gate_checks",
+    "gate_reset_unknowns",
+    "gate_differences",
+    "netlist_equivalent",
 )
 ROUTE_METRIC = "detailedroute__route__drc_errors"
+
+# NETLISTS
+RTL = ROOT / "rtl/virlo_ctrl.sv"
+TESTBENCH = ROOT / "rtl/virlo_ctrl_tb.sv"
+KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+SYNTH_NETLIST = ROOT / "build/synth/virlo_ctrl.v"  # simulated by the idle bench
+LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+PROOF_SECONDS = 300
 
 # One corner for each session, with clocks propagated as after the tree
 STA_SCRIPT = """\
@@ -38,9 +55,26 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
 
-
-class BenchError(Exception):
-    pass
+# Clocks and asynchronous resets become logic (clk2fflogic), so that a flop on
+# the wrong clock is caught too. A model with one global clock proves such a
+# swap equal. Flops start at zero in both netlists. The kit's clock gates have no
+# Liberty function, so read_liberty skips them and hierarchy -check stops at one.
+AIGER_SCRIPT = """\
+read_liberty -ignore_miss_func {liberty}
+read_verilog {netlist}
+delete t:sky130_fd_sc_hd__tap* t:sky130_fd_sc_hd__fill* t:sky130_fd_sc_hd__decap*
+hierarchy -check -top {design}
+flatten
+select -assert-none t:sky130_fd_sc_hd__*
+check -assert
+splitnets -ports
+opt_clean -purge
+clk2fflogic
+techmap
+aigmap
+setundef -init -zero
+write_aiger -symbols {aiger}
+"""
 
 
 def parse_worst_slacks(text):
@@ -93,9 +127,26 @@ def parse_route_violations(metrics_text, drc_text):
     return count
 
 
-def run(command, cwd, log, env=None):
+def parse_equivalence(text):
+    """1 for a proof, 0 for a counterexample, from the one verdict line of dsec."""
+    verdicts = [line.strip() for line in text.splitlines() if line.strip().startswith("Networks are")]
+    if len(verdicts) != 1:
+        raise BenchError(f"dsec gave {len(verdicts)} verdicts, not one")
+    verdict = verdicts[0]
+    if re.match(r"Networks are equivalent\b", verdict):
+        return 1
+    if re.match(r"Networks are not equivalent\b", verdict, re.IGNORECASE):
+        return 0
+    raise BenchError(f"the equivalence proof is undecided: {verdict!r}")
+
+
+def run(command, cwd, log, env=None, timeout=None):
     with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} ran out of its {timeout} s, log in {log}") from None
     if result.returncode != 0:
         lines = Path(log).read_text(errors="replace").splitlines()
         sys.stderr.write("\n".join(lines[-40:]) + "\n")
@@ -124,6 +175,54 @@ def time_corner(corner, libraries, results, work):
     ))
     text = run(["sta", "-no_init", "-exit", str(script)], work, work / f"sta_{corner}.log")
     return parse_worst_slacks(text)
+
+
+def simulate(name, sources, defines, work):
+    """Run the testbench on one design and return its figures and trace."""
+    image = work / f"{name}.vvp"
+    trace = work / f"{name}.trace"
+    run(["iverilog", "-g2012", *(f"-D{define}" for define in defines), "-o", str(image),
+         *(str(source) for source in sources)], work, work / f"iverilog_{name}.log")
+    output = run(["vvp", "-n", str(image), f"+trace={trace}"], work, work / f"vvp_{name}.log")
+    figures = parse_figures(output)
+    if not trace.is_file():
+        raise BenchError(f"the {name} run wrote no trace")
+    if figures["failures"]:
+        sys.stderr.write(output)
+    return figures, read_trace(trace.read_text())
+
+
+def gate_level(netlist, models, work):
+    """The testbench on the routed netlist, and its trace against the RTL's in the same bench."""
+    _, reference = simulate("rtl", (RTL, TESTBENCH), ("GATE_BENCH",), work)
+    sources = (*(models / name for name in KIT_MODELS), netlist, TESTBENCH)
+    figures, trace = simulate("gate", sources, ("FUNCTIONAL", "UNIT_DELAY=#1", "GATE_BENCH"), work)
+    return {
+        "gate_failures": figures["failures"],
+        "gate_checks": figures["checks"],
+        "gate_reset_unknowns": figures["reset_unknowns"],
+        "gate_differences": count_differences(reference, trace),
+    }
+
+
+def write_aiger(name, netlist, liberty, work, env):
+    script = work / f"aiger_{name}.ys"
+    aiger = work / f"{name}.aig"
+    script.write_text(AIGER_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN, aiger=aiger))
+    run(["yosys", "-q", "-s", str(script)], work, work / f"aiger_{name}.log", env)
+    if not aiger.is_file():
+        raise BenchError(f"yosys wrote no {aiger.name}")
+    return aiger
+
+
+def netlist_equivalence(synthesised, routed, liberty, work, env):
+    if not synthesised.is_file():
+        raise BenchError(f"{synthesised} is missing, so make synth has not run")
+    first = write_aiger("synth", synthesised, liberty, work, env)
+    second = write_aiger("routed", routed, liberty, work, env)
+    text = run(["yosys-abc", "-c", f"dsec -T {PROOF_SECONDS} {first.name} {second.name}"],
+               work, work / "dsec.log", env, timeout=2 * PROOF_SECONDS)
+    return parse_equivalence(text)
 
 
 def main(work):
@@ -157,6 +256,11 @@ def main(work):
         (logs / "5_2_route.json").read_text(),
         (reports / "5_route_drc.rpt").read_text(),
     )
+
+    kit = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
+    figures.update(gate_level(results / "6_final.v", kit / "verilog", work))
+    figures["netlist_equivalent"] = netlist_equivalence(
+        SYNTH_NETLIST, results / "6_final.v", kit / "lib" / LIBERTY, work, {**env, "TMPDIR": "/tmp"})
 
     for name in FIGURES:
         print(f"{name} = {figures[name]}")

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/virlo_ctrl.sv", "rtl/virlo_ctrl_tb.sv")
 FIGURES = ("failures", "checks", "reset_unknowns")
+TRACE_LINE = re.compile(r"(\d+) ([01xz]{6})")  # time in ns, then WUP ARMED NORMAL SETTLE_SF SETTLE_OA SETTLE_AMP2
 
 
 class BenchError(Exception):
@@ -32,6 +33,35 @@ def parse_figures(text, names=FIGURES):
     if missing:
         raise BenchError("missing from the bench output: " + ", ".join(missing))
     return found
+
+
+def read_trace(text):
+    """Return [(time in ns, outputs)] of a trace that ends with its own line count."""
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("the trace is empty")
+    end = re.fullmatch(r"end (\d+)", lines[-1].strip())
+    if not end:
+        raise BenchError("the trace has no end line, so its run stopped early")
+    body = lines[:-1]
+    if int(end.group(1)) != len(body):
+        raise BenchError(f"the trace holds {len(body)} clock edges, its end line {end.group(1)}")
+
+    edges = []
+    for number, line in enumerate(body, 1):
+        match = TRACE_LINE.fullmatch(line.strip())
+        if not match:
+            raise BenchError(f"trace line {number} is garbled: {line!r}")
+        edges.append((int(match.group(1)), match.group(2)))
+    if not edges:
+        raise BenchError("the trace holds no clock edges")
+    return edges
+
+
+def count_differences(reference, trace):
+    """Clock edges at which two traces disagree; an edge that only one of them holds counts too."""
+    differing = sum(1 for wanted, seen in zip(reference, trace) if wanted != seen)
+    return differing + abs(len(reference) - len(trace))
 
 
 def run(command, cwd, log):

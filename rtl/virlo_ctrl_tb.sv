@@ -8,6 +8,14 @@ module virlo_ctrl_tb;
     localparam real SIXTEENTH = PERIOD / 16.0;
     localparam int  MAX_REPORTS = 20;
 
+    // Under UNIT_DELAY the kit's flops switch 1 ns after their clock or reset,
+    // and a reset passes two of them, so a gate-level run samples 5 ns late.
+`ifdef GATE_BENCH
+    localparam real SETTLE = 5.0;
+`else
+    localparam real SETTLE = 1.0;
+`endif
+
     localparam int MODE_RESET  = 0;
     localparam int MODE_START  = 1;
     localparam int MODE_LISTEN = 2;
@@ -219,11 +227,35 @@ module virlo_ctrl_tb;
 
     always @(posedge WUP) if (checking) wup_rises = wup_rises + 1;
 
+    // TRACE
+    // With +trace=FILE every checked clock edge writes the outputs, so that a
+    // gate-level run can be compared with the RTL line by line.
+    integer trace = 0;
+    int trace_lines = 0;
+
+    initial begin
+        string trace_path;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0) $fatal(1, "cannot open the trace %s", trace_path);
+        end
+    end
+
+    task automatic write_trace();
+        if (trace != 0) begin
+            $fdisplay(trace, "%0d %b", $time, dut_outputs());
+            trace_lines = trace_lines + 1;
+        end
+    endtask
+
     always @(posedge CLK) begin
         model_step();
         expected = model_outputs();
-        #1;
-        if (checking) compare(expected, scenario);
+        #(SETTLE);
+        if (checking) begin
+            compare(expected, scenario);
+            write_trace();
+        end
     end
 
     // WUP PULSE AND GAP WIDTHS
@@ -272,9 +304,9 @@ module virlo_ctrl_tb;
         last_wup_change = -1.0;
         if (by_bias) BIAS_OK = 1'b0;
         else         EN = 1'b0;
-        #1;
+        #(SETTLE);
         compare(6'b000111, scenario);
-        #(width - 1.0);
+        #(width - SETTLE);
         EN = 1'b1;
         BIAS_OK = 1'b1;
     endtask
@@ -458,6 +490,7 @@ module virlo_ctrl_tb;
         step_at_arming(3000);
     endtask
 
+`ifndef GATE_BENCH
     // The capture flops and the first synchroniser stage are made unknown over
     // the clock edge that raises WUP and over the one that ends the count. An
     // X that reaches the state or an output means the decision reads a stage
@@ -492,6 +525,7 @@ module virlo_ctrl_tb;
         expect_that(WUP === 1'b0 && dut.state !== 3'bx, "WUP falls with an edge unknown in flight");
         wait_listening();
     endtask
+`endif
 
     // HOLD bits moved on either side of one clock edge, so the synchroniser
     // holds a mixed value for a period. WUP must stay high for the shorter of
@@ -514,14 +548,16 @@ module virlo_ctrl_tb;
         HOLD = target;
 
         wait_cycles(shorter - 4);
-        #2;
+        #(SETTLE + 1.0);
         expect_that(WUP === 1'b1, "no early fall on a mixed HOLD value");
         wait_listening();
     endtask
 
     task automatic metastable_cases();
+`ifndef GATE_BENCH
         unknown_in_flight(0, 700);
         unknown_in_flight(7, 701);
+`endif
         skewed_hold(4, 3, 3'b100, 710);
         skewed_hold(4, 3, 3'b011, 711);
         skewed_hold(3, 4, 3'b100, 712);
@@ -603,7 +639,7 @@ module virlo_ctrl_tb;
         #(0.3 * PERIOD);
         BIAS_OK = 1'b0;
         checking = 1'b1;
-        #1;
+        #(SETTLE);
         reset_unknowns = reset_unknowns + unknown_outputs();
         compare(6'b000111, scenario);
         #(1.5 * PERIOD);
@@ -612,18 +648,19 @@ module virlo_ctrl_tb;
         edges = 0;
         while (ARMED !== 1'b1 && edges < 60) begin
             @(posedge CLK);
-            #2;
+            #(SETTLE + 1.0);
             edges = edges + 1;
             reset_unknowns = reset_unknowns + unknown_outputs();
         end
         expect_that(edges == 42, "ARMED 40 periods after the reset is released");
         for (int count = 0; count < 20; count++) begin
             @(posedge CLK);
-            #2;
+            #(SETTLE + 1.0);
             reset_unknowns = reset_unknowns + unknown_outputs();
         end
     endtask
 
+`ifndef GATE_BENCH
     // The state a ramp can leave behind (ARMED, WUP and a silence count near
     // its end) is set by force and release, then cleared by BIAS_OK alone.
     task automatic reset_from_state(int code);
@@ -653,11 +690,17 @@ module virlo_ctrl_tb;
         BIAS_OK = 1'b1;
         wait_listening();
     endtask
+`endif
 
     initial begin
         $timeformat(-6, 3, " us", 0);
         reset_from_unknown();
+`ifndef GATE_BENCH
+        // A netlist's flops hold their state inside the kit's primitives, where
+        // a force on a net can't set it. Every flop starts unknown there, so
+        // reset_from_unknown already clears a state left by a ramp.
         reset_from_state(60);
+`endif
 
         edge_trains();
         burst_then_shortest_hold();
@@ -671,6 +714,10 @@ module virlo_ctrl_tb;
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $display("reset_unknowns = %0d", reset_unknowns);
+        if (trace != 0) begin
+            $fdisplay(trace, "end %0d", trace_lines);
+            $fclose(trace);
+        end
         $finish;
     end
 

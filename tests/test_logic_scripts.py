@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -157,3 +158,173 @@ def test_flow_garbled_route_metric_raises(value):
 def test_flow_route_metrics_not_json_raises():
     with pytest.raises(flow.BenchError, match="JSON"):
         flow.parse_route_violations("detailedroute__route__drc_errors = 0", "")
+
+
+# GATE-LEVEL TRACE
+TRACE = """\
+15264 000111
+45782 000111
+76300 010000
+end 3
+"""
+
+
+def test_trace_is_read():
+    assert logic.read_trace(TRACE) == [(15264, "000111"), (45782, "000111"), (76300, "010000")]
+
+
+def test_equal_traces_have_no_differences():
+    assert logic.count_differences(logic.read_trace(TRACE), logic.read_trace(TRACE)) == 0
+
+
+def test_one_bit_difference_is_counted():
+    other = TRACE.replace("76300 010000", "76300 010001")
+    assert logic.count_differences(logic.read_trace(TRACE), logic.read_trace(other)) == 1
+
+
+def test_unknown_output_is_a_difference():
+    other = TRACE.replace("76300 010000", "76300 01000x")
+    assert logic.count_differences(logic.read_trace(TRACE), logic.read_trace(other)) == 1
+
+
+def test_shifted_edge_is_a_difference():
+    other = TRACE.replace("45782 000111", "45783 000111")
+    assert logic.count_differences(logic.read_trace(TRACE), logic.read_trace(other)) == 1
+
+
+def test_missing_edges_are_differences():
+    shorter = "15264 000111\nend 1\n"
+    assert logic.count_differences(logic.read_trace(TRACE), logic.read_trace(shorter)) == 2
+
+
+def test_trace_without_end_line_raises():
+    with pytest.raises(logic.BenchError, match="end line"):
+        logic.read_trace(TRACE.replace("end 3\n", ""))
+
+
+def test_trace_shorter_than_its_end_line_raises():
+    with pytest.raises(logic.BenchError, match="end line 3"):
+        logic.read_trace(TRACE.replace("45782 000111\n", ""))
+
+
+@pytest.mark.parametrize("line", ["76300 01000", "76300 0100001", "t 010000", "76300 010000 x", "76300 01o000", ""])
+def test_garbled_trace_line_raises(line):
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.read_trace(TRACE.replace("76300 010000", line))
+
+
+@pytest.mark.parametrize("text", ["", "end 0\n", "end\n"])
+def test_empty_trace_raises(text):
+    with pytest.raises(logic.BenchError):
+        logic.read_trace(text)
+
+
+# GATE-LEVEL RUN
+FIGURES_ONLY_BENCH = """\
+module tiny_tb;
+    initial begin
+        $display("failures = 0");
+        $display("checks = 5");
+        $display("reset_unknowns = 0");
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_run_without_trace_raises(tmp_path):
+    source = tmp_path / "tiny_tb.sv"
+    source.write_text(FIGURES_ONLY_BENCH)
+    with pytest.raises(flow.BenchError, match="no trace"):
+        flow.simulate("tiny", (source,), (), tmp_path)
+
+
+def test_run_that_stops_early_raises(tmp_path):
+    source = tmp_path / "tiny_tb.sv"
+    source.write_text(FIGURES_ONLY_BENCH.replace('        $display("reset_unknowns = 0");\n', ""))
+    with pytest.raises(flow.BenchError, match="reset_unknowns"):
+        flow.simulate("tiny", (source,), (), tmp_path)
+
+
+# NETLIST EQUIVALENCE
+@pytest.mark.parametrize("text", [
+    "Networks are equivalent.  Time =     0.08 sec\n",
+    "Networks are equivalent after structural hashing.\n",
+])
+def test_proof_is_read(text):
+    assert flow.parse_equivalence('======== ABC command line "dsec a.aig b.aig"\n' + text) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "Networks are NOT EQUIVALENT.  Time =     0.51 sec\n",
+    "Networks are NOT EQUIVALENT after simulation.\n",
+    "Networks are not equivalent.\n",
+])
+def test_counterexample_is_read(text):
+    assert flow.parse_equivalence(text) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "Networks are undecided (SAT solver timed out).\n",
+    "Networks are UNDECIDED.  \n",
+    "Networks are undecided (resource limits is reached).\n",
+])
+def test_undecided_proof_raises(text):
+    with pytest.raises(flow.BenchError, match="undecided"):
+        flow.parse_equivalence(text)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Wrong input file format.\nReading AIG from file has failed.\n",
+    "Networks are equivalent.\nNetworks are NOT EQUIVALENT.\n",
+])
+def test_missing_or_double_verdict_raises(text):
+    with pytest.raises(flow.BenchError, match="verdicts"):
+        flow.parse_equivalence(text)
+
+
+# A flop reset by EN loads the inverse of D
+KIT_NETLIST = r"""
+module virlo_ctrl(CLK, EN, D, Q);
+  input CLK;
+  input EN;
+  input D;
+  output Q;
+  wire data;
+  sky130_fd_sc_hd__inv_1 gate (.A(D), .Y(data));
+  sky130_fd_sc_hd__dfrtp_1 flop (.CLK(CLK), .D(data), .RESET_B(EN), .Q(Q));
+  sky130_fd_sc_hd__tapvpwrvgnd_1 tap ();
+endmodule
+"""
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / flow.LIBERTY
+
+
+def prove(tmp_path, second):
+    first_path = tmp_path / "first.v"
+    second_path = tmp_path / "second.v"
+    first_path.write_text(KIT_NETLIST)
+    second_path.write_text(second)
+    env = {**os.environ, "TMPDIR": "/tmp"}
+    return flow.netlist_equivalence(first_path, second_path, KIT_LIBERTY, tmp_path, env)
+
+
+def test_equal_kit_netlists_are_proved(tmp_path):
+    other = KIT_NETLIST.replace("inv_1 gate (.A(D), .Y(data))", "nand2_1 gate (.A(D), .B(D), .Y(data))")
+    assert prove(tmp_path, other) == 1
+
+
+def test_different_kit_netlists_are_caught(tmp_path):
+    other = KIT_NETLIST.replace("inv_1 gate (.A(D), .Y(data))", "buf_1 gate (.A(D), .X(data))")
+    assert prove(tmp_path, other) == 0
+
+
+def test_flop_on_another_clock_is_caught(tmp_path):
+    other = KIT_NETLIST.replace(".CLK(CLK)", ".CLK(EN)")
+    assert prove(tmp_path, other) == 0
+
+
+def test_cell_without_function_raises(tmp_path):
+    other = KIT_NETLIST.replace("inv_1 gate (.A(D), .Y(data))", "dlclkp_1 gate (.GATE(D), .CLK(CLK), .GCLK(data))")
+    with pytest.raises(flow.BenchError, match="yosys exited"):
+        prove(tmp_path, other)

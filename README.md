@@ -108,6 +108,30 @@ The four trials set the code bits from the top down, and a bit is kept when the 
 wakes. A tone left on while EN is pulsed would be stored as offset when AMP2's settle switch
 opens, at a random phase, and the search would end near code 0 or code 15.
 
+## Controller netlists
+
+The controller is synthesised twice from rtl/virlo_ctrl.sv. flow/synth.tcl writes the Yosys
+netlist (build/synth/virlo_ctrl.v), which flow/netlist_spice.py turns into kit-cell SPICE for
+the idle bench. The OpenROAD flow synthesises the RTL again and routes its own netlist
+(results/sky130hd/virlo_ctrl/base/6_final.v in the flow's run folder), adding clock trees,
+buffers and resized cells. The flow bench (benches/flow.py) checks that the two agree:
+
+- The testbench runs on the routed netlist in Icarus with the kit's functional cell models
+  and unit delays. The outputs at every checked clock edge are written to a trace and
+  compared with an RTL run of the same bench (rows gate_bench, gate_checks, gate_reset and
+  gate_trace). Both runs leave out the two cases that force the RTL's inner registers,
+  because a netlist has none of those names. The logic bench still runs them.
+- yosys-abc `dsec` proves the Yosys netlist sequentially equivalent to the routed one (row
+  netlist_equivalent). Both are read with the kit's Liberty, with tap, fill and decap cells
+  deleted, their clocks and asynchronous resets modelled as logic (`clk2fflogic`), every
+  flop starting at zero and the ports matched by name. A counterexample prints
+  `netlist_equivalent = 0`, and an undecided proof fails the bench.
+
+The idle bench therefore simulates the same logic that is routed. The proof covers logic
+only, so the idle bench's logic current is that of the Yosys netlist's cells, without the
+routed netlist's clock-tree buffers. The flow bench reads build/synth/virlo_ctrl.v, so
+`make synth` must run before `make flow`.
+
 ## Getting started
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, read
