@@ -48,7 +48,7 @@ chain trim noise idle startup gain trip stab: all
 logic: rtl
 	$(PYTHON) benches/logic.py
 
-flow:
+flow: synth
 	$(PYTHON) benches/flow.py
 
 # DRAWN BLOCKS

@@ -297,7 +297,7 @@ def main():
     chain, noise = at_corner.chain, at_corner.noise
     sigma = noise.sigma()
     first = at_corner.comparators[0]
-    amplitudes = [thr * 10 ** (step / 20) for step in range(-40, 41)]
+    amplitudes = [thr * 10 ** (step / 400) for step in range(-160, 161)]
     found = {
         "agreement_db": abs(error),
         "model_error_db": error,
@@ -327,7 +327,8 @@ def main():
         "false_wake_log10_per_hour_estimate": at_corner.log10_false_wakes_per_hour(code),
     }
     record["curve"] = {"amplitude": amplitudes, "detection": [at_corner.detection(a, code) for a in amplitudes]}
-    record["played"] = [{"code": p.code, "peak": p.wanted, "woke": p.woke} for t in testers for p in t.played]
+    record["played"] = [{"tester": t.label, "code": p.code, "peak": p.wanted, "woke": p.woke}
+                        for t in testers for p in t.played]
     records["figures"] = found
     (setup.folder / "model.json").write_text(json.dumps(records))
     found.update(cpu_figures(setup))

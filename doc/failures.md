@@ -137,3 +137,17 @@ Where a figure is quoted, the run that showed it is named.
 - A trial that ends at the first WUP rise is reported by ngspice with a 'pause requested' or an iteration-limit line after 'condition met'. The log check drops that line only where a stop was asked for (trim bench at ff, 2026-12-23).
 - The idle bench split the current with a 0 V source inside the controller's netlist. The controller's supply is now a pin of the macro's core (VDD_LOGIC, tied to VDD in the macro), and the ammeter sits on the board.
 - The sign-off tool runs ngspice with `ngbehavior=hsa`. Development runs without it gave different mismatch results, which hid the AMP2 latch above.
+
+## Noise band cut short at 1.9 kHz
+
+- Seen: the model bench's noise, integrated from 600 Hz to 2 kHz on its own grid, read 4.15 uVrms at tt where the noise bench read 4.06, with the same densities at every frequency.
+- Cause: the noise bench swept `dec 40 600 2000`, and a logarithmic sweep stops at its last point under the stop frequency, 1897 Hz. The band lost 103 Hz, and the row read 2 to 4% low.
+- Fix: the bench sweeps `lin 141 600 2000`, and the measurement refuses a grid that does not reach both ends of the band. The row now reads 4.21, 3.92 and 4.80 uVrms at tt, ss and ff (was 4.06, 3.78 and 4.63), which leaves 0.2 uV at ff.
+- Run: `signoff sim signoff/virlo.toml noise --corner tt` (and ss, ff) before and after the fix, 2026-12-23, OA and AMP2 extracted.
+
+## Comparator trip points taken with the wrong bias
+
+- Seen: the model's first trimmed threshold sat 0.85 dB under the transistors' at tt, and it chose code 4 where the tester's trials chose code 3. In the whole macro the comparators needed 28 mV at AP - AN where the trip bench gave 25.9 mV for the same code, although the chain's transient gain matched its AC gain to 0.05 dB and a 1 kHz burst moved the comparator's own trip point by only 0.2 dB.
+- Cause: the trip bench fed VBP and VBN from ideal 100 nA sources into diode copies. In the macro the board's PMOS mirror and the bias block's NMOS mirror deliver more than 100 nA, and VBP sits 10 mV further from VDD (1.301 V against 1.311 V at tt), so every DAC unit and the pedestal carry more current.
+- Fix: the trip bench and the model's comparator sweep take VBP and VBN from the bias block and the board reference, as the macro does. The trip points rose by about 0.8 dB at every code, the steps stayed under 1.51 dB in the samples, and the model agrees with the transistors to 0.48, 0.26 and 1.13 dB at tt, ss and ff.
+- Run: `signoff sim signoff/virlo.toml model --corner tt` before and after, a whole-macro transient with AP and AN saved, and a comparator burst deck at code 3, 2026-12-23.
