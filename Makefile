@@ -12,8 +12,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists rtl synth chain trim noise logic flow idle startup gain trip stab \
-        layout pex falsewake crossings test check clean
+.PHONY: all netlists rtl synth chain trim noise logic flow idle startup gain trip stab model split \
+        layout pex falsewake crossings figures tables test check clean
 
 all: netlists rtl synth layout
 
@@ -42,7 +42,7 @@ build/synth/virlo_ctrl_cells.spice: build/synth/virlo_ctrl.v flow/netlist_spice.
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/netlist_spice.py --verilog $< --output $@
 
 # BENCHES AT ONE CORNER
-chain trim noise idle startup gain trip stab: all
+chain trim noise idle startup gain trip stab model split: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: rtl
@@ -76,6 +76,16 @@ crossings: all
 # NOT BUILT YET
 falsewake:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# DATASHEET
+# Both read the folders of a whole signoff run, by default this tree's last one.
+RUN ?= build/signoff
+PLOT_PYTHON ?= $(PYTHON)
+figures: layout
+	$(PLOT_PYTHON) doc/plot_figures.py $(RUN)/virlo
+
+tables:
+	$(PYTHON) doc/tables.py $(RUN) "$(COMMIT)" "$(DATE)"
 
 # CHECKS
 test:

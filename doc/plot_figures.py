@@ -69,8 +69,8 @@ def detection(records):
         label, colour = CORNERS[corner]
         curve = record["corner"]["curve"]
         code = int(record["figures"]["transistor_code"])
-        axes.semilogx([a * 1e6 for a in curve["amplitude"]], curve["detection"], color=colour,
-                      label=f"{label}, model code {int(record['figures']['code'])}")
+        axes.semilogx([a * 1e6 for a in curve["amplitude"]], curve["at_transistor_code"], color=colour,
+                      label=f"{label}, model at code {code}")
         tester = "search" if corner == "tt" else "corner"
         played = [p for p in record["corner"]["played"] if p["tester"] == tester and p["code"] == code]
         axes.plot([p["peak"] * 1e6 for p in played], [1.0 if p["woke"] else 0.0 for p in played], "o",

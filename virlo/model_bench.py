@@ -297,7 +297,7 @@ def main():
     chain, noise = at_corner.chain, at_corner.noise
     sigma = noise.sigma()
     first = at_corner.comparators[0]
-    amplitudes = [thr * 10 ** (step / 400) for step in range(-160, 161)]
+    amplitudes = [thr * 10 ** (step / 400) for step in range(-240, 241)]
     found = {
         "agreement_db": abs(error),
         "model_error_db": error,
@@ -326,7 +326,8 @@ def main():
         "detect_90_uv": at_corner.threshold(code, 0.9) * 1e6,
         "false_wake_log10_per_hour_estimate": at_corner.log10_false_wakes_per_hour(code),
     }
-    record["curve"] = {"amplitude": amplitudes, "detection": [at_corner.detection(a, code) for a in amplitudes]}
+    record["curve"] = {"amplitude": amplitudes, "detection": [at_corner.detection(a, code) for a in amplitudes],
+                       "at_transistor_code": [at_corner.detection(a, transistor_code) for a in amplitudes]}
     record["played"] = [{"tester": t.label, "code": p.code, "peak": p.wanted, "woke": p.woke}
                         for t in testers for p in t.played]
     records["figures"] = found

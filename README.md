@@ -113,8 +113,9 @@ routed netlist's clock-tree buffers. The flow bench reads build/synth/virlo_ctrl
 The project needs these tools on the PATH: `signoff` (the sign-off command, read
 `signoff help`), ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, Yosys with
 read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
-Python 3.11 with pytest runs the measurement code, and KLayout's Python module
-(`$PYTHON_EXE`) draws the layout pictures.
+Python 3.11 with pytest runs the measurement code and the model. The figure script also needs
+matplotlib and KLayout's Python module, for example in a virtual environment made with
+`python3 -m venv --system-site-packages` and `pip install matplotlib`.
 
 ```
 make chain        # whole chain at tt: tester trim, then enable, silence, burst, silence
@@ -123,11 +124,15 @@ make check        # pytest, then signoff run on every configuration in signoff/
 
 `make chain CORNER=ss` and `make trim CORNER=ff` run other corners. `make logic` and
 `make flow` run the controller's testbench and its OpenROAD flow. `make noise`, `make gain`,
-`make stab`, `make trip`, `make idle` and `make startup` run one bench at one corner.
+`make stab`, `make trip`, `make idle`, `make startup`, `make split` and `make model` run one
+bench at one corner.
 `make layout` draws the OA and AMP2 into build/layout, `make pex` extracts them with
 `signoff extract`, and `make crossings` runs each block's shortest bench at the crossings
-of the operating ranges (results in doc/crossings.md). `$PYTHON_EXE doc/plot_layouts.py`
-redraws the layout pictures after `make layout`.
+of the operating ranges (results in doc/crossings.md). `make falsewake` plays the noise of
+.noise into a long silence on the whole macro (results in doc/falsewake.md). After a whole
+`make check`, `make figures PLOT_PYTHON=...` redraws the datasheet's figures and
+`make tables COMMIT=... DATE=...` rewrites its electrical table and this README's results
+table, both from that run's folders in build/signoff.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
