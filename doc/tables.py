@@ -186,6 +186,10 @@ def main():
     replace(ROOT / "doc/datasheet.md", "electrical", [heading, "", *table(config_rows, None, pending)])
     replace(ROOT / "doc/datasheet.md", "model", [f"From the model bench of the same run ({commit}, {date}).", "",
                                                   *model_table(run)])
+    replace(ROOT / "doc/datasheet.md", "figures", [
+        f"`make figures` (doc/plot_figures.py) drew every curve below from the folders of that run, `make check` "
+        f"on commit {commit} ({date}): the model bench at tt, ss and ff, and the split and idle benches at tt. "
+        "The layouts are those that `make layout` draws on the same commit."])
 
 
 if __name__ == "__main__":

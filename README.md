@@ -146,8 +146,8 @@ everything that failed is on the pending list.
 | spice/ | SPICE above the leaves: virlo_afe, virlo, the d_cosim wrapper of the controller |
 | rtl/ | virlo_ctrl.sv, its testbench and the d_cosim top |
 | benches/ | ngspice decks and command benches |
-| virlo/ | Python measurement, tester trial and trim search |
+| virlo/ | Python measurement, tester trial, trim search and the behavioural model |
 | flow/ | Yosys synthesis to sky130_fd_sc_hd, its SPICE writer, the OpenROAD configuration |
 | signoff/ | sign-off configurations (the macro, the drawn OA and AMP2), the copied limits file, the pending list |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
-| doc/ | design review, design failures, crossings, layout pictures and their script |
+| doc/ | datasheet, design review, design failures, crossings, false-wake record, figures and the scripts that write the figures and tables |
