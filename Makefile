@@ -73,9 +73,9 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
 
-# NOT BUILT YET
-falsewake:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# FALSE WAKES
+falsewake: all
+	signoff sim benches/falsewake.toml falsewake --corner tt --samples 0
 
 # CHECKS
 test:
