@@ -5,8 +5,7 @@ import math
 import resource
 
 from . import model, waves
-from .bench import (EDGE, TRIM_TEMP, TRIM_VDD, Setup, charge, cpu_figures, header_at, macro_text, report,
-                    run_command)
+from .bench import EDGE, TRIM_TEMP, TRIM_VDD, Setup, charge, header_at, macro_text, report, run_command
 from .noise import check_operating_point
 from .spice import SpiceError, figures, read_table, run
 from .trim import trimmed
@@ -265,7 +264,7 @@ def simulate_blocks(setup, label, temp, vdd):
     run(trip_deck(setup, temp, vdd), setup.folder, f"trip_{label}")
     sweep = read_table(setup.folder / "trip.dat", ["vd", "out0", "out1"])
     (setup.folder / "trip.dat").unlink()
-    charge(setup, before, sweep["time"][-1])
+    charge(setup, before, 0.0)
 
     chain = chain_from(gain)
     frequencies = noise["time"]
@@ -332,7 +331,7 @@ def main():
                         for t in testers for p in t.played]
     records["figures"] = found
     (setup.folder / "model.json").write_text(json.dumps(records))
-    found.update(cpu_figures(setup))
+    found["cpu_s"] = setup.cpu_seconds
     report(found)
     return 0
 

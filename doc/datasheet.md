@@ -203,4 +203,22 @@ clock and supply coupling).
 
 ## False-wake record
 
-<!-- BEGIN falsewake --><!-- END falsewake -->
+`make falsewake` plays the input-referred noise of .noise, as a seeded PWL sized from the model
+bench's spectrum, at the microphone's source during long silences on the whole macro at tt
+(OA and AMP2 extracted, trim code 3 from the tester's trials). The run on commit 06d22f8
+(2026-12-23) gave:
+
+| Run | Noise | Silence counted | Model's expected trips | Trips seen | Wakes seen |
+|---|---|---|---|---|---|
+| as .noise gives it | 7.84 Hz to 50 kHz, 1.17 mVrms at AP - AN | 754 ms | 3e-124 | 0 | 0 |
+| raised 5.9 times | 6.92 mVrms at AP - AN | 754 ms | 4.02 | 2 | 1 |
+
+No trip and no wake came from the release transients or the controller in 754 ms of silence.
+The raised run's count lies within Poisson scatter of the estimate, but it does not confirm it:
+the noise present when the settle switches open is held at AP - AN as an offset (from -11.6 to
++3.8 mV in the raised segments), and with those offsets the estimate expects 150 trips where 2
+were seen. The comparators trip less often on broadband noise than the slow-ramp trip points
+predict, so the estimate errs high there. The cause has not been established. A small-signal AC
+run of one comparator at rest (code 3, tt) gives 48 kHz from its input to its internal nodes, so
+a plain input pole does not explain it, and the regeneration's need for overdrive over time is
+the likelier candidate. doc/falsewake.md has the whole record.

@@ -151,3 +151,10 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the trip bench fed VBP and VBN from ideal 100 nA sources into diode copies. In the macro the board's PMOS mirror and the bias block's NMOS mirror deliver more than 100 nA, and VBP sits 10 mV further from VDD (1.301 V against 1.311 V at tt), so every DAC unit and the pedestal carry more current.
 - Fix: the trip bench and the model's comparator sweep take VBP and VBN from the bias block and the board reference, as the macro does. The trip points rose by about 0.8 dB at every code, the steps stayed under 1.51 dB in the samples, and the model agrees with the transistors to 0.48, 0.26 and 1.13 dB at tt, ss and ff.
 - Run: `signoff sim signoff/virlo.toml model --corner tt` before and after, a whole-macro transient with AP and AN saved, and a comparator burst deck at code 3, 2026-12-23.
+
+## False-wake estimate not confirmed by the record
+
+- Seen: with the played noise raised 5.9 times, the whole macro tripped twice in 754 ms at tt where the model expected 4.0. Taking each segment's mean at AP - AN as an offset, the model expected 150 trips (81 in one segment that gave none).
+- Cause: not established. The noise present at each settle release is held as an offset, which the model leaves out, and the comparators trip less often on excursions of a few microseconds than their slow-ramp trip points predict. A small-signal AC run of one comparator at rest gives 48 kHz, so the shortfall is more likely in the regeneration than in an input pole.
+- Fix: none yet. The estimate is labelled as one from .noise, and the datasheet says that the record does not confirm it. A comparator bench with pulses of several widths and overdrives would give the trip point for short excursions.
+- Run: `make falsewake` on the tree of commit 06d22f8 (2026-12-23, tt), and an AC deck of the comparator with the macro's bias at code 3 (tt).
