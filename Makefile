@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists rtl synth chain trim noise logic flow idle startup gain trip stab \
+.PHONY: all netlists rtl synth routed chain trim noise logic flow idle startup gain trip stab \
         layout pex falsewake crossings test check clean
 
 all: netlists rtl synth layout
@@ -32,7 +32,7 @@ build/rtl/virlo_ctrl_cosim.vvp: rtl/virlo_ctrl.sv rtl/virlo_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/virlo_ctrl.sv rtl/virlo_ctrl_cosim.sv
 
-synth: build/synth/virlo_ctrl_cells.spice
+synth: build/synth/virlo_ctrl.v build/synth/virlo_ctrl_routed.spice
 
 build/synth/virlo_ctrl.v: rtl/virlo_ctrl.sv flow/synth.tcl
 	@mkdir -p build/synth
@@ -40,6 +40,15 @@ build/synth/virlo_ctrl.v: rtl/virlo_ctrl.sv flow/synth.tcl
 
 build/synth/virlo_ctrl_cells.spice: build/synth/virlo_ctrl.v flow/netlist_spice.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/netlist_spice.py --verilog $< --output $@
+
+build/synth/virlo_ctrl_routed.spice: flow/virlo_ctrl_routed.v flow/netlist_spice.py
+	@mkdir -p build/synth
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/netlist_spice.py --verilog $< --output $@
+
+# The flow bench fails until the committed netlist matches a fresh run, so this
+# follows every change to the RTL, flow/config.mk or the SDC.
+routed:
+	$(PYTHON) benches/flow.py --write-routed flow/virlo_ctrl_routed.v
 
 # BENCHES AT ONE CORNER
 chain trim noise idle startup gain trip stab: all

@@ -1,7 +1,7 @@
-Virlo asleep current after a fast power-up, controller as kit cells
+Virlo asleep current after a fast power-up, controller as routed kit cells
 .include $ROOT/spice/virlo_afe.sp
 .include $ROOT/spice/virlo.sp
-.include $ROOT/build/synth/virlo_ctrl_cells.spice
+.include $ROOT/build/synth/virlo_ctrl_routed.spice
 .include $ROOT/benches/board.sp
 .include ../build/xschem/virlo_sf.spice
 .include ../build/xschem/virlo_oa.spice

@@ -23,3 +23,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 export NUM_CORES = 2
+
+# CLOCK TREE
+# Stock CTS built the CLK tree from clkbuf_16 with dummy loads (one a bufinv_16)
+# for 39 flops at 32 kHz, which more than doubled the asleep logic current in
+# the idle bench. CTS_ARGS replaces the stock arguments, so those are repeated.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load

@@ -328,3 +328,87 @@ def test_cell_without_function_raises(tmp_path):
     other = KIT_NETLIST.replace("inv_1 gate (.A(D), .Y(data))", "dlclkp_1 gate (.GATE(D), .CLK(CLK), .GCLK(data))")
     with pytest.raises(flow.BenchError, match="yosys exited"):
         prove(tmp_path, other)
+
+
+# COMMITTED ROUTED NETLIST
+ROUTED_NETLIST = r"""module virlo_ctrl (CLK,
+    CMP);
+ input CLK;
+ input [1:0] CMP;
+
+ wire clknet_0_CLK;
+ wire \state[0] ;
+
+ sky130_fd_sc_hd__clkbuf_16 clkbuf_0_CLK (.A(CLK),
+    .X(clknet_0_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \state[0]$_DFF_PN0_  (.D(CMP[0]),
+    .Q(\state[0] ),
+    .RESET_B(CMP[1]),
+    .CLK(clknet_0_CLK));
+ sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_0_CLK));
+endmodule
+"""
+
+
+def routed_differences(tmp_path, routed, committed=flow.ROUTED_HEADER + ROUTED_NETLIST):
+    committed_path = tmp_path / "committed.v"
+    routed_path = tmp_path / "6_final.v"
+    committed_path.write_text(committed)
+    routed_path.write_text(routed)
+    return flow.netlist_differences(committed_path, routed_path)
+
+
+def test_committed_netlist_with_its_header_matches(tmp_path):
+    assert routed_differences(tmp_path, ROUTED_NETLIST) == []
+
+
+def test_layout_of_the_text_is_ignored(tmp_path):
+    routed = ROUTED_NETLIST.replace(",\n    .X(", ", .X(").replace("\n ", "\n\t").replace("  (", " (")
+    assert routed_differences(tmp_path, routed) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("clkbuf_16 clkbuf_0_CLK", "clkbuf_2 clkbuf_0_CLK"),
+    (".RESET_B(CMP[1])", ".RESET_B(CLK)"),
+    (".D(CMP[0])", ".D(CMP[1])"),
+    (" sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_0_CLK));\n", ""),
+    ("clkload0", "clkload1"),
+])
+def test_one_cell_difference_is_caught(tmp_path, old, new):
+    assert old in ROUTED_NETLIST
+    differences = routed_differences(tmp_path, ROUTED_NETLIST.replace(old, new))
+    assert len(differences) == (2 if old == "clkload0" else 1)
+
+
+def test_added_cell_is_caught(tmp_path):
+    routed = ROUTED_NETLIST.replace("endmodule", " sky130_fd_sc_hd__clkbuf_1 clkload1 (.A(CLK));\nendmodule")
+    assert routed_differences(tmp_path, routed) == ["cell only in the routed netlist: clkload1 (sky130_fd_sc_hd__clkbuf_1)"]
+
+
+def test_declaration_difference_is_caught(tmp_path):
+    routed = ROUTED_NETLIST.replace(" wire clknet_0_CLK;\n", " wire clknet_0_CLK;\n wire spare;\n")
+    assert routed_differences(tmp_path, routed) == ["declaration only in the routed netlist: wire spare"]
+
+
+def test_missing_committed_netlist_raises(tmp_path):
+    routed_path = tmp_path / "6_final.v"
+    routed_path.write_text(ROUTED_NETLIST)
+    with pytest.raises(flow.BenchError, match="missing"):
+        flow.netlist_differences(tmp_path / "absent.v", routed_path)
+
+
+@pytest.mark.parametrize("committed", [
+    "",
+    flow.ROUTED_HEADER,
+    ROUTED_NETLIST[:len(ROUTED_NETLIST) // 2],
+    ROUTED_NETLIST.replace(".CLK(clknet_0_CLK));", ".CLK(clknet_0_CLK);"),
+    ROUTED_NETLIST.replace("module virlo_ctrl", "module other"),
+])
+def test_garbled_committed_netlist_raises(tmp_path, committed):
+    with pytest.raises(flow.BenchError, match="can't be read"):
+        routed_differences(tmp_path, ROUTED_NETLIST, committed)
+
+
+def test_garbled_routed_netlist_raises(tmp_path):
+    with pytest.raises(flow.BenchError, match="can't be read"):
+        routed_differences(tmp_path, ROUTED_NETLIST.replace("(.A(CLK),", "(.A(CLK)"))

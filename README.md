@@ -111,10 +111,16 @@ opens, at a random phase, and the search would end near code 0 or code 15.
 ## Controller netlists
 
 The controller is synthesised twice from rtl/virlo_ctrl.sv. flow/synth.tcl writes the Yosys
-netlist (build/synth/virlo_ctrl.v), which flow/netlist_spice.py turns into kit-cell SPICE for
-the idle bench. The OpenROAD flow synthesises the RTL again and routes its own netlist
-(results/sky130hd/virlo_ctrl/base/6_final.v in the flow's run folder), adding clock trees,
-buffers and resized cells. The flow bench (benches/flow.py) checks that the two agree:
+netlist (build/synth/virlo_ctrl.v). The OpenROAD flow synthesises the RTL again and routes
+its own netlist (results/sky130hd/virlo_ctrl/base/6_final.v in the flow's run folder),
+adding clock trees, port buffers and resized cells. The routed netlist is committed as
+flow/virlo_ctrl_routed.v, which `make routed` writes from a fresh flow run.
+flow/netlist_spice.py turns it into kit-cell SPICE (build/synth/virlo_ctrl_routed.spice, made
+by `make synth`), and the idle bench simulates that. Its clock-tree buffers are powered from
+the controller's supply, so their switching is part of the bench's logic current. Wire
+capacitance is not in either netlist.
+
+The flow bench (benches/flow.py) routes the controller again and checks the result:
 
 - The testbench runs on the routed netlist in Icarus with the kit's functional cell models
   and unit delays. The outputs at every checked clock edge are written to a trace and
@@ -126,11 +132,52 @@ buffers and resized cells. The flow bench (benches/flow.py) checks that the two 
   deleted, their clocks and asynchronous resets modelled as logic (`clk2fflogic`), every
   flop starting at zero and the ports matched by name. A counterexample prints
   `netlist_equivalent = 0`, and an undecided proof fails the bench.
+- The netlist just routed is compared with flow/virlo_ctrl_routed.v (row routed_netlist).
+  Both are parsed and every declaration and every cell, by instance name with its type and
+  its pin connections, must match. Comments and layout of the text are ignored. Each
+  difference counts one in `routed_netlist_differences`, and a file that can't be parsed
+  fails the bench.
 
-The idle bench therefore simulates the same logic that is routed. The proof covers logic
-only, so the idle bench's logic current is that of the Yosys netlist's cells, without the
-routed netlist's clock-tree buffers. The flow bench reads build/synth/virlo_ctrl.v, so
-`make synth` must run before `make flow`.
+The comparison is exact because the flow is deterministic here (NUM_CORES = 2). Two runs of
+the flow bench with the stock clock tree gave identical 6_final.v and 6_final.def files. With
+the committed settings, a run of benches/flow.py, `make routed` and `signoff sim
+signoff/virlo.toml flow --corner tt` routed the same netlist. Any change to the RTL,
+flow/config.mk or flow/constraint.sdc, or to the installed flow, needs `make routed`, a
+commit of the new netlist, and a fresh idle bench.
+
+The flow bench reads build/synth/virlo_ctrl.v, so `make synth` must run before `make flow`.
+`make build/synth/virlo_ctrl_cells.spice` still converts the Yosys netlist for comparison.
+
+### Clock tree
+
+The stock clock-tree settings built the CLK tree from clkbuf_16 cells and added dummy loads
+(a bufinv_16, an inv_6 and a clkinvlp_4) to balance it. That is far more than 39 sinks at
+32.768 kHz need, so flow/config.mk now gives CTS clkbuf_1 alone and no dummy loads. Each
+comparator clock still gets a three-buffer tree for its two capture flops.
+
+The idle figures below come from `signoff sim --corner tt` runs of the idle bench. The first
+and last rows are the deck itself before and after the change, and the other three are
+scratch copies of it that include the routed netlist of each setting. The flow figures come
+from benches/flow.py with the stock settings and from `signoff sim signoff/virlo.toml flow
+--corner tt` with the committed ones.
+
+| Netlist in the idle bench | Cells | i_asleep_ua | i_analog_ua | i_logic_ua |
+|---|---|---|---|---|
+| Yosys netlist | 179 | 1.4781 | 1.4606 | 0.0175 |
+| Routed, stock tree (11 clkbuf_16, 5 dummy loads) | 228 | 1.4957 | 1.4544 | 0.0414 |
+| Routed, clkbuf_2 with dummy loads | 228 | 1.4865 | 1.4573 | 0.0291 |
+| Routed, clkbuf_2 without dummy loads | 223 | 1.4822 | 1.4599 | 0.0223 |
+| Routed, clkbuf_1 without dummy loads (committed) | 223 | 1.4814 | 1.4600 | 0.0214 |
+
+| Flow bench figure | Stock tree | clkbuf_1, no dummy loads |
+|---|---|---|
+| Setup slack, slow and fast (ns) | 24411.88, 24413.34 | 24411.35, 24413.19 |
+| Hold slack, slow and fast (ns) | 0.1779, 0.0982 | 0.2579, 0.1103 |
+| Route violations | 0 | 0 |
+| Clock skew at finish, setup and hold (ns) | 0.040, 0.126 | 0.335, 0.418 |
+
+The analog part differs by up to 6 nA between these runs. BIAS_OK rises 0.9 us later with
+the routed netlists, and we have not checked whether that alone explains it.
 
 ## Getting started
 
