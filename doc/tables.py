@@ -27,13 +27,15 @@ MODEL_FIGURES = [("code", "code, model", "{:.0f}"), ("transistor_code", "code, t
                  ("transistor_thr_uv", "trimmed threshold, transistors (uV)", "{:.1f}"),
                  ("agreement_db", "agreement (dB)", "{:.2f}"),
                  ("chain_gain_db", "chain gain at 1 kHz (dB)", "{:.2f}"),
-                 ("trip_mv", "trip point at the code (mV)", "{:.2f}"),
+                 ("offset_mv", "offset held at AP - AN after the release (mV)", "{:.2f}"),
+                 ("trip_mv", "trip point of CMP0 at the code (mV)", "{:.2f}"),
                  ("hysteresis_mv", "hysteresis at the code (mV)", "{:.2f}"),
                  ("noise_uvrms", "input noise, 600 Hz to 2 kHz (uVrms)", "{:.2f}"),
                  ("output_noise_mvrms", "noise at the comparators, 1 mHz to 100 kHz (mVrms)", "{:.3f}"),
                  ("trip_sigmas", "trip point over that noise", "{:.1f}"),
-                 ("detect_10_uv", "tone peak for 10% detection (uV)", "{:.1f}"),
-                 ("detect_90_uv", "tone peak for 90% detection (uV)", "{:.1f}"),
+                 ("detect_10_uv", "tone peak for 10% detection with the noise (uV)", "{:.1f}"),
+                 ("detect_50_uv", "tone peak for 50% detection with the noise (uV)", "{:.1f}"),
+                 ("detect_90_uv", "tone peak for 90% detection with the noise (uV)", "{:.1f}"),
                  ("false_wake_log10_per_hour_estimate", "false wakes, log10 per hour (estimate from .noise)",
                   "{:.1f}")]
 

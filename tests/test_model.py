@@ -27,8 +27,8 @@ def flat_noise(sigma, bandwidth=1000.0, points=2001):
     return model.Noise(frequencies, [density] * points)
 
 
-def virlo(sigma=1e-3, gain=GAIN, trips=(TRIP, TRIP), inverting=False):
-    return model.Model(chain(gain, inverting), [comparator(t) for t in trips], flat_noise(sigma))
+def virlo(sigma=1e-3, gain=GAIN, trips=(TRIP, TRIP), inverting=False, offset=0.0):
+    return model.Model(chain(gain, inverting), [comparator(t) for t in trips], flat_noise(sigma), offset)
 
 
 # CHAIN GAIN
@@ -102,8 +102,26 @@ def test_threshold_without_noise_is_the_trip_point_over_the_gain():
     assert virlo(1e-9).threshold(5) == pytest.approx(300e-6, rel=1e-4)
 
 
+def test_trip_threshold_is_the_nearer_level_over_the_gain():
+    assert virlo().trip_threshold(5) == pytest.approx(300e-6, rel=1e-12)
+    assert virlo(trips=(40e-3, 30e-3), offset=-1e-3).trip_threshold(5) == pytest.approx(290e-6, rel=1e-12)
+    assert virlo(gain=2 * GAIN).trip_threshold(5) == pytest.approx(150e-6, rel=1e-12)
+
+
 def test_threshold_follows_the_lower_comparator():
     assert virlo(1e-9, trips=(40e-3, 30e-3)).threshold(5) == pytest.approx(300e-6, rel=1e-4)
+
+
+def test_a_held_offset_lowers_one_comparator_and_raises_the_other():
+    # AP - AN = -1 mV: comparator 1 needs 29 mV of tone, comparator 0 needs 31 mV.
+    shifted = virlo(1e-9, offset=-1e-3)
+    assert shifted.levels(5) == [pytest.approx((31e-3, 25e-3)), pytest.approx((29e-3, 23e-3))]
+    assert shifted.threshold(5) == pytest.approx(290e-6, rel=1e-4)
+    assert virlo(1e-9, offset=+1e-3).threshold(5) == pytest.approx(290e-6, rel=1e-4)
+
+
+def test_a_held_offset_raises_the_false_wake_rate():
+    assert virlo(offset=-2e-3).log10_false_wakes_per_hour(5) > virlo().log10_false_wakes_per_hour(5) + 10
 
 
 def test_an_inverting_path_gives_the_first_peak_to_the_other_comparator():
@@ -121,8 +139,9 @@ def test_trim_code_is_the_highest_code_under_the_test_tone():
     assert virlo(1e-9).trim_code(340e-6) == 6
 
 
-def test_trimmed_threshold_moves_with_the_gain_at_the_corner():
-    code, thr = model.trimmed_threshold(virlo(1e-9), virlo(1e-9, gain=GAIN * 10 ** (1 / 20)), 310e-6)
+def test_threshold_at_the_corner_moves_with_its_gain_for_the_code_kept_at_the_trim():
+    code = virlo(1e-9).trim_code(310e-6)
+    thr = virlo(1e-9, gain=GAIN * 10 ** (1 / 20)).threshold(code)
     assert code == 5
     assert model.db(300e-6 / thr) == pytest.approx(1.0, abs=1e-3)
 

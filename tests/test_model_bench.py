@@ -125,3 +125,42 @@ def test_sweep_points_rise_in_time_and_reach_both_extremes():
     assert max(v for _, v in points) == pytest.approx(bench.VHI)
     assert min(v for _, v in points) == pytest.approx(-bench.VHI)
     assert times[-1] == pytest.approx(bench.CODES * bench.SEGMENT)
+
+
+# HELD OFFSET
+def test_held_offset_is_the_mean_over_the_window():
+    times = [i * 1e-5 for i in range(200)]
+    vd = [-1e-3 if t < 1.3e-3 else -2e-3 for t in times]
+    assert bench.held_offset(times, vd, 1.31e-3, 1.45e-3) == pytest.approx(-2e-3, rel=1e-9)
+
+
+def test_held_offset_of_a_tone_around_an_offset_is_the_offset():
+    times = [i * 1e-6 for i in range(3001)]
+    vd = [0.5e-3 + 10e-3 * math.sin(2 * math.pi * 1e3 * t) for t in times]
+    assert bench.held_offset(times, vd, 1e-3, 3e-3) == pytest.approx(0.5e-3, abs=1e-6)
+
+
+def test_block_gains_of_a_known_record():
+    times = [i * 1e-6 for i in range(3601)]
+    tone = [math.sin(2 * math.pi * 1e3 * t) for t in times]
+    data = {"time": times, "mems": [100e-6 * x for x in tone], "sfout": [0.5 + 96e-6 * x for x in tone],
+            "oap": [1.0 + 1.3e-3 * x for x in tone], "oan": [1.0 - 1.3e-3 * x for x in tone],
+            "ap": [0.9 + 5.2e-3 * x - 0.5e-3 for x in tone], "an": [0.9 - 5.2e-3 * x for x in tone]}
+    follower, amplifier, amp2 = bench.block_gains(data)
+    assert follower == pytest.approx(0.96, rel=1e-4)
+    assert amplifier == pytest.approx(2.6e-3 / 96e-6, rel=1e-4)
+    assert amp2 == pytest.approx(4.0, rel=1e-4)
+
+
+def test_block_gains_refuse_a_dead_block():
+    times = [i * 1e-6 for i in range(3601)]
+    tone = [math.sin(2 * math.pi * 1e3 * t) for t in times]
+    data = {"time": times, "mems": [100e-6 * x for x in tone], "sfout": [0.5] * len(times),
+            "oap": [1.0] * len(times), "oan": [1.0] * len(times), "ap": [0.9] * len(times), "an": [0.9] * len(times)}
+    with pytest.raises(SpiceError, match="no tone"):
+        bench.block_gains(data)
+
+
+def test_held_offset_refuses_a_short_record():
+    with pytest.raises(SpiceError):
+        bench.held_offset([0.0, 1e-3], [0.0, 0.0])

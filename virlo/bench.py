@@ -97,7 +97,8 @@ def pwl_bits(name, bits, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake=False):
+def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake=False, probes=()):
+    """probes are extra (name, node) pairs written beside SIGNALS."""
     high = vdd
     stimulus = "\n".join([
         "* SUPPLY",
@@ -122,7 +123,8 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_w
     # A trial ends at the first WUP rise, since nothing after it is read.
     ending = [f"stop when v(WUP) > {vdd / 2:g}"] if stop_on_wake else []
     control = "\n".join([
-        ".save v(WUP) v(ARMED) v(MEMS) v(xdut.xcore.CMP0) v(xdut.xcore.CMP1)",
+        ".save v(WUP) v(ARMED) v(MEMS) v(xdut.xcore.CMP0) v(xdut.xcore.CMP1)" +
+        "".join(f" v({node})" for _, node in probes),
         ".control",
         "set num_threads=1",
         *ending,
@@ -132,10 +134,11 @@ def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_w
         "let mems = v(MEMS)",
         "let cmp0 = v(xdut.xcore.CMP0)",
         "let cmp1 = v(xdut.xcore.CMP1)",
+        *[f"let {name} = v({node})" for name, node in probes],
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"wrdata {table} " + " ".join(SIGNALS),
+        f"wrdata {table} " + " ".join(SIGNALS + [name for name, _ in probes]),
         ".endc",
         ".end",
     ])
@@ -150,13 +153,13 @@ def charge(setup, before, simulated):
     setup.runs += 1
 
 
-def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop, stop_on_wake=False):
+def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop, stop_on_wake=False, probes=()):
     """One transient of the whole macro; returns the sampled signals."""
     table = f"{name}.dat"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake), setup.folder, name,
-        stop_on_wake)
-    data = read_table(setup.folder / table, SIGNALS)
+    run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake, probes), setup.folder,
+        name, stop_on_wake)
+    data = read_table(setup.folder / table, SIGNALS + [probe for probe, _ in probes])
     charge(setup, before, data["time"][-1])
     (setup.folder / table).unlink()
     return data

@@ -141,6 +141,13 @@ class Model:
     chain: Chain
     comparators: list
     noise: Noise
+    offset: float = 0.0       # AP - AN held once the settle switches have opened
+
+    def levels(self, code):
+        """(trip, release) that tone and noise must reach at each comparator. Comparator 0 sees
+        AP - AN and comparator 1 AN - AP, so the held offset helps one and hinders the other."""
+        return [(c.trip[code] - sign * self.offset, c.release[code] - sign * self.offset)
+                for sign, c in zip((1, -1), self.comparators)]
 
     def peaks(self, comparator, frequency=TONE_HZ):
         """Tone peaks that comparator k sees early enough to raise WUP within the window.
@@ -156,17 +163,17 @@ class Model:
         return count
 
     def detection(self, peak, code, frequency=TONE_HZ):
-        """P(WUP within the window) = 1 - prod over peaks of Phi((V_trip - A G) / sigma)."""
+        """P(WUP within the window) = 1 - prod over peaks of Phi((V_k - A G) / sigma), V_k the level of levels()."""
         swing = peak * self.chain.gain(frequency)
         sigma = self.noise.sigma()
         missed = 1.0
-        for index, comparator in enumerate(self.comparators):
-            missed *= below((comparator.trip[code] - swing) / sigma) ** self.peaks(index, frequency)
+        for index, (trip, _) in enumerate(self.levels(code)):
+            missed *= below((trip - swing) / sigma) ** self.peaks(index, frequency)
         return 1 - missed
 
     def threshold(self, code, probability=HALF):
         """Tone peak at which the detection probability reaches one half, by bisection in dB."""
-        low = min(c.trip[code] for c in self.comparators) / self.chain.gain() / 10
+        low = min(trip for trip, _ in self.levels(code)) / self.chain.gain() / 10
         high = low * 100
         if not self.detection(low, code) < probability < self.detection(high, code):
             raise ValueError("the detection probability does not cross its level inside 40 dB")
@@ -178,21 +185,20 @@ class Model:
                 high = middle
         return math.sqrt(low * high)
 
+    def trip_threshold(self, code):
+        """Tone peak that just reaches the nearer comparator's level, A = min V_k / G, with the
+        noise left out as in the transistor benches."""
+        return min(trip for trip, _ in self.levels(code)) / self.chain.gain()
+
     def trim_code(self, peak=TEST_PEAK):
-        """The tester's four-trial search, each trial waking when detection is more likely than not."""
-        code, _ = search_code(lambda code: self.detection(peak, code) >= HALF)
+        """The tester's four-trial search, each trial waking when the tone reaches a level."""
+        code, _ = search_code(lambda code: self.trip_threshold(code) <= peak)
         return code
 
     def log10_false_wakes_per_hour(self, code):
         """Estimate from .noise: noise alone crossing either comparator's trip point, with hysteresis."""
         sigma, zero_rate = self.noise.sigma(), self.noise.zero_rate()
-        rates = [log_trip_rate(c.trip[code], c.release[code], sigma, zero_rate) for c in self.comparators]
+        rates = [log_trip_rate(trip, release, sigma, zero_rate) for trip, release in self.levels(code)]
         high = max(rates)
         total = high + math.log(sum(math.exp(rate - high) for rate in rates))
         return (total + math.log(3600)) / math.log(10)
-
-
-def trimmed_threshold(at_trim, at_corner, peak=TEST_PEAK):
-    """Code chosen from the blocks at the trim's conditions, threshold from those at the corner."""
-    code = at_trim.trim_code(peak)
-    return code, at_corner.threshold(code)

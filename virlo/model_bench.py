@@ -3,11 +3,14 @@
 import json
 import math
 import resource
+from dataclasses import replace
 
 from . import model, waves
-from .bench import EDGE, TRIM_TEMP, TRIM_VDD, Setup, charge, header_at, macro_text, report, run_command
+from .bench import (EDGE, TRIAL_TONE_AT, TRIM_TEMP, TRIM_VDD, Setup, charge, events, header_at, macro_text, report,
+                    run_command, simulate)
 from .noise import check_operating_point
-from .spice import SpiceError, figures, read_table, run
+from .search import search_code
+from .spice import SpiceError, read_table, run
 from .trim import trimmed
 
 CODES = 16
@@ -113,13 +116,13 @@ xp{name} {out} {gate} VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24
 xn{name} {out} {gate} 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"""
 
 
-def sweep_points():
-    """Differential input against time over every code, as (time, volts)."""
+def sweep_points(segments=CODES):
+    """Differential input against time over every segment, as (time, volts)."""
     rise = [VLO * (VHI / VLO) ** (i / STEPS) for i in range(STEPS + 1)]
     points = []
     points.append((0.0, VLO))
-    for code in range(CODES):
-        t = code * SEGMENT + HOLD
+    for index in range(segments):
+        t = index * SEGMENT + HOLD
         for sign in (1, -1):
             for level in rise[1:] + rise[-2::-1]:
                 t += RAMP / STEPS
@@ -129,20 +132,20 @@ def sweep_points():
     return points
 
 
-def trip_deck(setup, temp, vdd):
-    points = sweep_points()
+def trip_deck(setup, temp, vdd, codes=tuple(range(CODES))):
+    points = sweep_points(len(codes))
     half = " ".join(f"{t:.9g} {v / 2:.9g}" for t, v in points)
     trim = []
     for bit in range(4):
-        levels = " ".join(f"{code * SEGMENT + (EDGE if code else 0):.9g} {0.0 if (code >> bit) & 1 else vdd:g} "
-                          f"{(code + 1) * SEGMENT:.9g} {0.0 if (code >> bit) & 1 else vdd:g}"
-                          for code in range(CODES))
+        levels = " ".join(f"{i * SEGMENT + (EDGE if i else 0):.9g} {0.0 if (code >> bit) & 1 else vdd:g} "
+                          f"{(i + 1) * SEGMENT:.9g} {0.0 if (code >> bit) & 1 else vdd:g}"
+                          for i, code in enumerate(codes))
         trim.append(f"vt{bit} TRIMB{bit} 0 pwl({levels})")
         trim.append(INVERTER.format(name=f"t{bit}", out=f"TRIM{bit}", gate=f"TRIMB{bit}"))
     loads = [INVERTER.format(name=f"l{k}", out=f"OUTB{k}", gate=f"OUT{k}") + f"\ncout{k} OUT{k} 0 3f"
              for k in range(2)]
     body = (TRIP.replace("{trim}", "\n".join(trim)).replace("{half}", half)
-            .replace("{loads}", "\n".join(loads)).replace("{stop:.9g}", f"{CODES * SEGMENT:.9g}"))
+            .replace("{loads}", "\n".join(loads)).replace("{stop:.9g}", f"{len(codes) * SEGMENT:.9g}"))
     return "\n".join(["Virlo comparator trip points for the model", header_at(setup, temp, vdd),
                       setup.netlist.read_text(), macro_text(top=False), body])
 
@@ -252,8 +255,61 @@ def on_grid(frequencies, grid, values):
     return found
 
 
+# AFTER THE RELEASE
+# The settle switches store what their nodes carry when they open, charge injection included,
+# and the pseudo-resistors then hold that point for seconds. A tester trial starts its tone
+# there, so the offset at AP - AN and the blocks' 1 kHz gains are taken from the whole macro
+# enabled in silence and then given a tone far under any threshold. The OA's gain at that point
+# differs from the one at the DC operating point by up to 0.7 dB (ff, 27 C).
+OFFSET_FROM = 1.30e-3         # after ARMED, which rises at 1.287 ms
+RELEASE_CODE = 5
+RELEASE_PEAK = 100e-6         # at MEMS
+FIT = (1.55e-3, 3.55e-3)      # two whole periods of the tone, its onset left behind
+RELEASE_STOP = 3.6e-3
+SAMPLE = 1e-6
+PROBES = [("sfout", "SFOUT"), ("oap", "xdut.xcore.xafe.OAP"), ("oan", "xdut.xcore.xafe.OAN"),
+          ("ap", "xdut.xcore.xafe.AP"), ("an", "xdut.xcore.xafe.AN")]
+
+
+def held_offset(times, vd, start=OFFSET_FROM, stop=TRIAL_TONE_AT):
+    """Mean of AP - AN over a window of silence, on a uniform grid."""
+    if times[0] > start or times[-1] < stop:
+        raise SpiceError(f"the record runs from {times[0]:g} to {times[-1]:g} s, not over the offset window")
+    _, values = waves.resample(times, vd, start, stop, SAMPLE)
+    return sum(values) / len(values)
+
+
+def block_gains(data, window=FIT):
+    """1 kHz gains of the follower, OA and AMP2 from one record, by least squares on each node."""
+    def peak(values):
+        return waves.tone_amplitude(data["time"], values, model.TONE_HZ, *window)
+
+    mems = peak(data["mems"])
+    sfout = peak(data["sfout"])
+    oa = peak([p - n for p, n in zip(data["oap"], data["oan"])])
+    amp2 = peak([p - n for p, n in zip(data["ap"], data["an"])])
+    chain = [mems, sfout, oa, amp2]
+    if mems <= 0 or any(after < 1e-3 * before for before, after in zip(chain, chain[1:])):
+        raise SpiceError("a block's output carries no tone")
+    return sfout / mems, oa / sfout, amp2 / oa
+
+
+def simulate_release(setup, label, temp, vdd, divider):
+    """Held offset and block gains of the whole macro after the settle release."""
+    source = RELEASE_PEAK / divider
+    data = simulate(setup, f"release_{label}", temp, vdd, RELEASE_CODE, [(0.0, 5)],
+                    [(TRIAL_TONE_AT, RELEASE_STOP, source)], RELEASE_STOP, probes=PROBES)
+    found = events(data, vdd)
+    armed = [t for t, d in found["armed"] if d > 0]
+    if not armed or armed[0] > OFFSET_FROM or any(d > 0 for _, d in found["wup"]):
+        raise SpiceError(f"release_{label}: ARMED did not rise before {OFFSET_FROM * 1e3:g} ms, or WUP rose")
+    offset = held_offset(data["time"], [p - n for p, n in zip(data["ap"], data["an"])])
+    return offset, block_gains(data)
+
+
 # BLOCK SIMULATIONS
-def simulate_blocks(setup, label, temp, vdd):
+def simulate_path(setup, label, temp, vdd):
+    """Chain and noise of the asleep path, and the tables that the record keeps."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = run(path_deck(setup, temp, vdd), setup.folder, f"path_{label}")
     check_operating_point(log)
@@ -261,35 +317,79 @@ def simulate_blocks(setup, label, temp, vdd):
     noise = read_table(setup.folder / "path_noise.dat", ["onoise_spectrum"])
     for name in ["path_gain.dat", "path_noise.dat"]:
         (setup.folder / name).rename(setup.folder / name.replace(".dat", f"_{label}.dat"))
-    run(trip_deck(setup, temp, vdd), setup.folder, f"trip_{label}")
-    sweep = read_table(setup.folder / "trip.dat", ["vd", "out0", "out1"])
-    (setup.folder / "trip.dat").unlink()
     charge(setup, before, 0.0)
 
-    chain = chain_from(gain)
     frequencies = noise["time"]
     chain_gain = on_grid(frequencies, gain["time"], gain["chain"])
-    comparators = trip_tables(sweep["time"], sweep["vd"], [sweep["out0"], sweep["out1"]], vdd)
-    blocks = model.Model(chain, comparators, model.Noise(frequencies, noise["onoise_spectrum"]))
     record = {
         "temp": temp, "vdd": vdd,
         "gain": {name: gain[name] for name in ["sf", "oa", "amp2", "chain", "phase", "divider"]} | {"frequency": gain["time"]},
         "noise": {"frequency": frequencies, "output": noise["onoise_spectrum"],
                   "input": [d / g for d, g in zip(noise["onoise_spectrum"], chain_gain)]},
-        "trip": [c.trip for c in comparators], "release": [c.release for c in comparators],
         "band_noise": band_noise(frequencies, noise["onoise_spectrum"], chain_gain),
     }
-    return blocks, record
+    return chain_from(gain), model.Noise(frequencies, noise["onoise_spectrum"]), record
+
+
+def sweep_codes(setup, label, temp, vdd, codes=tuple(range(CODES))):
+    """Trip and release points of both comparators at each of the codes, in that order."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run(trip_deck(setup, temp, vdd, codes), setup.folder, f"trip_{label}")
+    sweep = read_table(setup.folder / "trip.dat", ["vd", "out0", "out1"])
+    (setup.folder / "trip.dat").unlink()
+    charge(setup, before, 0.0)
+    return trip_tables(sweep["time"], sweep["vd"], [sweep["out0"], sweep["out1"]], vdd, codes=len(codes))
+
+
+def released(setup, label, temp, vdd, chain, record):
+    """The chain with the gains after the release, and the offset held there."""
+    divider = level_at(record["gain"]["frequency"], record["gain"]["divider"], model.TONE_HZ)
+    offset, (follower, amplifier, amp2) = simulate_release(setup, label, temp, vdd, divider)
+    record["offset"] = offset
+    record["released_gains"] = [follower, amplifier, amp2]
+    record["ac_gains"] = [chain.follower, chain.amplifier, chain.amp2]
+    return replace(chain, follower=follower, amplifier=amplifier, amp2=amp2), offset
+
+
+def simulate_blocks(setup, label, temp, vdd):
+    """Every block at one temperature and supply, with the comparators at every code."""
+    chain, noise, record = simulate_path(setup, label, temp, vdd)
+    chain, offset = released(setup, label, temp, vdd, chain, record)
+    comparators = sweep_codes(setup, label, temp, vdd)
+    record["trip"] = [c.trip for c in comparators]
+    record["release"] = [c.release for c in comparators]
+    return model.Model(chain, comparators, noise, offset), record
+
+
+def searched_code(setup, temp, vdd):
+    """The tester's four trials on the blocks at the trim's conditions. The comparators are swept
+    at the codes that the search tries alone, so the other codes stay unknown."""
+    chain, noise, record = simulate_path(setup, "trim", temp, vdd)
+    chain, offset = released(setup, "trim", temp, vdd, chain, record)
+    trips = [[math.nan] * CODES for _ in range(2)]
+    releases = [[math.nan] * CODES for _ in range(2)]
+
+    def wakes(code):
+        for index, table in enumerate(sweep_codes(setup, f"trim_code{code}", temp, vdd, (code,))):
+            trips[index][code], releases[index][code] = table.trip[0], table.release[0]
+        blocks = model.Model(chain, [model.Comparator(t, r) for t, r in zip(trips, releases)], noise, offset)
+        return blocks.trip_threshold(code) <= model.TEST_PEAK
+
+    code, tried = search_code(wakes)
+    record["tried"] = [{"code": candidate, "woke": woke} for candidate, woke in tried]
+    record["trip"], record["release"] = trips, releases
+    return code, record
 
 
 def main():
     setup = Setup.from_environment()
     at_corner, record = simulate_blocks(setup, "corner", setup.temp, setup.vdd)
-    at_trim, records = at_corner, {"corner": record}
-    if (setup.temp, setup.vdd) != (TRIM_TEMP, TRIM_VDD):
-        at_trim, records["trim"] = simulate_blocks(setup, "trim", TRIM_TEMP, TRIM_VDD)
-
-    code, thr = model.trimmed_threshold(at_trim, at_corner)
+    records = {"corner": record}
+    if (setup.temp, setup.vdd) == (TRIM_TEMP, TRIM_VDD):
+        code = at_corner.trim_code()
+    else:
+        code, records["trim"] = searched_code(setup, TRIM_TEMP, TRIM_VDD)
+    thr = at_corner.trip_threshold(code)
     transistor_code, transistor_thr, testers = trimmed(setup)
     error = model.db(thr / transistor_thr)
 
@@ -313,6 +413,7 @@ def main():
         "amp2_corner_hz": chain.corners[2],
         "upper_hz": chain.upper,
         "delay_us": chain.delay * 1e6,
+        "offset_mv": at_corner.offset * 1e3,
         "trip_mv": first.trip[code] * 1e3,
         "hysteresis_mv": first.hysteresis(code) * 1e3,
         "max_step_db": max(c.step_db(k) for c in at_corner.comparators for k in range(CODES - 1)),
@@ -320,8 +421,9 @@ def main():
         "noise_uvrms": record["band_noise"] * 1e6,
         "output_noise_mvrms": sigma * 1e3,
         "zero_rate_hz": noise.zero_rate(),
-        "trip_sigmas": min(c.trip[code] for c in at_corner.comparators) / sigma,
+        "trip_sigmas": min(trip for trip, _ in at_corner.levels(code)) / sigma,
         "detect_10_uv": at_corner.threshold(code, 0.1) * 1e6,
+        "detect_50_uv": at_corner.threshold(code) * 1e6,
         "detect_90_uv": at_corner.threshold(code, 0.9) * 1e6,
         "false_wake_log10_per_hour_estimate": at_corner.log10_false_wakes_per_hour(code),
     }

@@ -13,16 +13,24 @@ def db(value):
 
 # BRACKET GUESSES
 # Each threshold is bisected from a guess around what is already known, and both ends of the
-# final 0.5 dB bracket are always tried, so a poor guess costs trials and never accuracy.
+# final 0.5 dB bracket are always tried, so a poor guess costs trials and never accuracy. The
+# guesses follow the trimmed threshold's drift of about 0.035 dB/C between 0 and 70 C and the
+# DAC's step of about 1.3 dB, as the whole runs at tt, ss and ff show them.
 TRIMMED = (-2.0, 0.0)         # the kept code woke at 300 uV, the next one did not
-TO_CORNER = (-3.0, 2.0)       # another process, supply or temperature than the trim
-TO_COLD = (-2.5, 0.5)
-TO_HOT = (0.0, 3.0)
-CODE_STEP_DB = 1.35
+TRIM_OFFSET_DB = -0.75        # a kept code reads half a step under the test tone on average
+DRIFT_DB_PER_C = 0.035
+CORNER_SPAN_DB = 1.5
+TEMPERATURE_SPAN_DB = 1.25
+CODE_STEP_DB = 1.3
+CODE_SPAN_DB = 1.0
 
 
 def guess(centre, span):
     return centre * db(span[0]), centre * db(span[1])
+
+
+def around(centre, shift_db, span_db):
+    return guess(centre, (shift_db - span_db, shift_db + span_db))
 
 
 def trimmed(setup):
@@ -31,7 +39,11 @@ def trimmed(setup):
     code = trim_code(search)
     at_trim = setup.temp == TRIM_TEMP and setup.vdd == TRIM_VDD
     corner = search if at_trim else transistor_tester(setup, "corner", setup.temp, setup.vdd)
-    thr = corner.threshold(code, *guess(TRIM_PEAK, TRIMMED if at_trim else TO_CORNER))
+    if at_trim:
+        thr = corner.threshold(code, *guess(TRIM_PEAK, TRIMMED))
+    else:
+        shift = TRIM_OFFSET_DB + DRIFT_DB_PER_C * (setup.temp - TRIM_TEMP)
+        thr = corner.threshold(code, *around(TRIM_PEAK, shift, CORNER_SPAN_DB))
     return code, thr, ([search] if at_trim else [search, corner])
 
 
@@ -40,16 +52,17 @@ def main():
     code, thr, testers = trimmed(setup)
     corner = testers[-1]
     figures = {"code": code, "thr_uv": thr * 1e6}
-    for name, temp, span in [("thr_cold_uv", COLD, TO_COLD), ("thr_hot_uv", HOT, TO_HOT)]:
+    for name, temp in [("thr_cold_uv", COLD), ("thr_hot_uv", HOT)]:
         if setup.temp == temp:
             figures[name] = thr * 1e6
             continue
         tester = transistor_tester(setup, name.split("_")[1], temp, setup.vdd)
         testers.append(tester)
-        figures[name] = tester.threshold(code, *guess(thr, span)) * 1e6
+        shift = DRIFT_DB_PER_C * (temp - setup.temp)
+        figures[name] = tester.threshold(code, *around(thr, shift, TEMPERATURE_SPAN_DB)) * 1e6
 
-    nominal = thr * db(CODE_STEP_DB * (NOMINAL_CODE - code))
-    figures["untrimmed_uv"] = corner.threshold(NOMINAL_CODE, *guess(nominal, (-1.5, 1.5))) * 1e6
+    shift = CODE_STEP_DB * (NOMINAL_CODE - code)
+    figures["untrimmed_uv"] = corner.threshold(NOMINAL_CODE, *around(thr, shift, CODE_SPAN_DB)) * 1e6
 
     figures.update(amplitude_figures(testers))
     figures["trials"] = sum(len(tester.played) for tester in testers)

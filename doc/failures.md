@@ -158,3 +158,10 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: not established. The noise present at each settle release is held as an offset, which the model leaves out, and the comparators trip less often on excursions of a few microseconds than their slow-ramp trip points predict. A small-signal AC run of one comparator at rest gives 48 kHz, so the shortfall is more likely in the regeneration than in an input pole.
 - Fix: none yet. The estimate is labelled as one from .noise, and the datasheet says that the record does not confirm it. A comparator bench with pulses of several widths and overdrives would give the trip point for short excursions.
 - Run: `make falsewake` on the tree of commit 06d22f8 (2026-12-23, tt), and an AC deck of the comparator with the macro's bias at code 3 (tt).
+
+## Model chose another code than the tester at ff
+
+- Seen: at ff the model kept code 2 where the tester's trials kept code 3, so its trimmed threshold sat 1.13 dB under the transistors' (1.54 dB once the held offset was added, against the 1.5 dB limit). At 27 C and 1.8 V on ff the model put code 3 at 311 to 322 uV, but code 3 woke at 300 uV on transistors.
+- Cause: the model took the block gains from AC at the DC operating point. The settle switches leave the OA at the point that they forced, and the pseudo-resistors hold it for seconds, so during a trial the chain's gain at ff and 27 C is 39.66 dB where AC gives 38.98 dB. At tt the two agree to 0.03 dB. The offset that the release leaves at AP - AN (-0.9 to -1.2 mV) was also missing.
+- Fix: the model bench takes the offset and the three blocks' 1 kHz gains from one transient of the whole macro after the release (a 100 uV tone, far under any threshold), and keeps AC for the corners and .noise for the noise. The code and the trimmed threshold are taken without noise, as the transistor benches see them. The model now keeps the tester's code at every corner and agrees to 0.33, 0.07 and 0.29 dB at tt, ss and ff.
+- Run: `signoff sim signoff/virlo.toml model --corner ff` before and after, and a whole-macro transient with SFOUT, OAP, OAN, AP and AN saved at ff, 27 C (2026-12-23).
