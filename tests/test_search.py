@@ -28,44 +28,58 @@ def test_search_with_no_waking_code_gives_zero():
     assert [candidate for candidate, _ in trials] == [8, 4, 2, 1]
 
 
-@pytest.mark.parametrize("true_threshold", [120e-6, 240e-6, 333e-6, 600e-6])
-@pytest.mark.parametrize("low, high", [(238e-6, 300e-6), (212e-6, 378e-6), (400e-6, 500e-6), (90e-6, 110e-6)])
-def test_bracket_lands_within_half_a_db_above(true_threshold, low, high):
-    found, trials = search.bracket_threshold(lambda amplitude: amplitude >= true_threshold, low, high)
+@pytest.mark.parametrize("true_threshold", [120e-6, 240e-6, 290e-6, 333e-6, 600e-6])
+@pytest.mark.parametrize("centre", [100e-6, 250e-6, 300e-6, 450e-6])
+def test_walk_lands_within_half_a_db_above(true_threshold, centre):
+    found, trials = search.walk_threshold(lambda amplitude: amplitude >= true_threshold, centre)
     assert true_threshold <= found
     assert search.step_db(true_threshold, found) <= 0.51
     silent = max(amplitude for amplitude, woke in trials if not woke)
     assert search.step_db(silent, found) <= 0.51
 
 
-def test_a_two_db_guess_costs_three_trials():
-    found, trials = search.bracket_threshold(lambda amplitude: amplitude >= 270e-6,
-                                             300e-6 * 10 ** (-2 / 20), 300e-6)
-    assert len(trials) == 3
-    assert 270e-6 <= found <= 270e-6 * 10 ** (0.5 / 20)
+@pytest.mark.parametrize("error_db, count", [(-0.3, 2), (0.3, 2), (-0.8, 3), (0.8, 3), (1.3, 5)])
+def test_a_close_prediction_costs_few_trials(error_db, count):
+    true_threshold = 300e-6 * 10 ** (error_db / 20)
+    _, trials = search.walk_threshold(lambda amplitude: amplitude >= true_threshold, 300e-6)
+    assert len(trials) == count
+
+
+def test_walk_steps_by_the_resolution_twice_then_doubles():
+    _, trials = search.walk_threshold(lambda amplitude: amplitude >= 200e-6, 100e-6)
+    steps = [round(search.step_db(a, b), 6) for (a, _), (b, _) in zip(trials, trials[1:4])]
+    assert steps == [0.5, 0.5, 1.0]
 
 
 def test_known_trials_are_not_played_again():
     known = [(300e-6, True)]
     played = []
-    search.bracket_threshold(lambda amplitude: played.append(amplitude) or amplitude >= 260e-6,
-                             238e-6, 300e-6, known=known)
+    search.walk_threshold(lambda amplitude: played.append(amplitude) or amplitude >= 260e-6,
+                          275e-6, known=known)
     assert 300e-6 not in played
-    assert played[0] == pytest.approx(238e-6)
+    assert played[0] == pytest.approx(275e-6)
 
 
-def test_bracket_gives_up_by_count():
+def test_a_centre_outside_the_known_bracket_is_not_played():
+    played = []
+    found, _ = search.walk_threshold(lambda amplitude: played.append(amplitude) or amplitude >= 260e-6,
+                                     400e-6, known=[(300e-6, True)])
+    assert 400e-6 not in played
+    assert 260e-6 <= found <= 260e-6 * 10 ** (0.5 / 20)
+
+
+def test_walk_gives_up_by_count():
     with pytest.raises(RuntimeError):
-        search.bracket_threshold(lambda amplitude: False, 100e-6, 200e-6, limit=6)
+        search.walk_threshold(lambda amplitude: False, 100e-6, limit=6)
 
 
-def test_bracket_refuses_a_part_that_is_not_monotonic():
+def test_walk_refuses_a_part_that_is_not_monotonic():
     with pytest.raises(RuntimeError):
-        search.bracket_threshold(lambda amplitude: amplitude < 250e-6, 200e-6, 300e-6)
+        search.walk_threshold(lambda amplitude: amplitude < 250e-6, 300e-6)
 
 
-def test_bracket_rejects_a_bad_guess():
+def test_walk_rejects_a_bad_centre_or_known_trials():
     with pytest.raises(ValueError):
-        search.bracket_threshold(lambda amplitude: True, 631e-6, 100e-6)
+        search.walk_threshold(lambda amplitude: True, 0.0)
     with pytest.raises(ValueError):
-        search.bracket_threshold(lambda amplitude: True, 0.0, 100e-6)
+        search.walk_threshold(lambda amplitude: True, 300e-6, known=[(300e-6, True), (310e-6, False)])

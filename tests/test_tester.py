@@ -57,9 +57,9 @@ def test_threshold_reuses_the_search_trials():
     part = FakePart(lambda code: 270e-6)
     tester = PartTester(part.trial, DIVIDER, "corner", report=lambda line: None)
     tester.wakes(6, 300e-6)
-    found = tester.threshold(6, 300e-6 * 10 ** (-2 / 20), 300e-6)
+    found = tester.threshold(6, 300e-6 * 10 ** (-0.75 / 20))
     assert 270e-6 <= found <= 270e-6 * 10 ** (0.5 / 20)
-    assert len(part.sources) == 4
+    assert len(part.sources) == 3
 
 
 def divider_setup(tmp_path):

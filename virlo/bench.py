@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import waves
-from .search import bracket_threshold, search_code, step_db
+from .search import search_code, step_db, walk_threshold
 from .spice import ROOT, SpiceError, figures, read_table, run
 
 CLOCK_PERIOD = 1 / 32768
@@ -287,11 +287,10 @@ class Tester:
     def known(self, code):
         return [(played.wanted, played.woke) for played in self.played if played.code == code]
 
-    def threshold(self, code, low, high):
-        """Lowest peak at MEMS that wakes, to 0.5 dB, from a guessed bracket."""
+    def threshold(self, code, centre):
+        """Lowest peak at MEMS that wakes, to 0.5 dB, searched from a predicted peak."""
         try:
-            found, _ = bracket_threshold(lambda peak: self.wakes(code, peak), low, high,
-                                         known=self.known(code))
+            found, _ = walk_threshold(lambda peak: self.wakes(code, peak), centre, known=self.known(code))
         except RuntimeError as error:
             raise SpiceError(f"{self.label}: {error}")
         return found

@@ -24,21 +24,24 @@ def step_db(low, high):
     return 20 * math.log10(high / low)
 
 
-def bracket_threshold(wakes, low, high, resolution_db=0.5, known=(), limit=10, reach_db=3.0):
-    """Lowest amplitude that wakes, bisected in dB until a silent amplitude lies within resolution_db.
+def walk_threshold(wakes, centre, resolution_db=0.5, known=(), limit=12):
+    """Lowest amplitude that wakes, to resolution_db, searched outwards from a predicted centre.
 
-    low and high are a guess, not a promise: both ends of the final bracket are always seen,
-    so a guess that misses the threshold costs trials, never accuracy. known holds
-    (amplitude, woke) pairs from earlier trials at the same code and conditions. The search
-    gives up after limit trials of its own.
+    The first trial is at the centre. While the answer stays the same the search steps on in
+    that direction, by the resolution twice and then by twice the last step, and once a silent and a
+    waking amplitude are known it bisects them in dB until they lie within resolution_db. A
+    prediction within one step costs two trials, and a poor one costs trials, never accuracy.
+    known holds (amplitude, woke) pairs from earlier trials at the same code and conditions.
+    The search gives up after limit trials of its own.
     """
-    if not 0 < low < high:
-        raise ValueError("the guess must be positive and ordered")
+    if not centre > 0:
+        raise ValueError("the centre must be positive")
     silent = max((a for a, woke in known if not woke), default=None)
     wake = min((a for a, woke in known if woke), default=None)
     if silent is not None and wake is not None and silent >= wake:
         raise ValueError("the known trials are not monotonic in amplitude")
     trials = []
+    step = resolution_db
     while True:
         if silent is not None and wake is not None and step_db(silent, wake) <= resolution_db + 1e-9:
             return wake, trials
@@ -46,12 +49,14 @@ def bracket_threshold(wakes, low, high, resolution_db=0.5, known=(), limit=10, r
             raise RuntimeError(f"no threshold within {limit} trials (silent {silent}, wake {wake})")
         if silent is not None and wake is not None:
             amplitude = math.sqrt(silent * wake)
-        elif silent is None and wake is None:
-            amplitude = math.sqrt(low * high)
+        elif not trials and (silent is None or centre > silent) and (wake is None or centre < wake):
+            amplitude = centre
         elif wake is None:
-            amplitude = high if high > silent else silent * 10 ** (reach_db / 20)
+            amplitude = silent * 10 ** (step / 20)
+            step *= 2 if len(trials) >= 2 else 1
         else:
-            amplitude = low if low < wake else wake / 10 ** (reach_db / 20)
+            amplitude = wake / 10 ** (step / 20)
+            step *= 2 if len(trials) >= 2 else 1
         woke = bool(wakes(amplitude))
         trials.append((amplitude, woke))
         if woke:

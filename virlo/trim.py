@@ -11,26 +11,14 @@ def db(value):
     return 10 ** (value / 20)
 
 
-# BRACKET GUESSES
-# Each threshold is bisected from a guess around what is already known, and both ends of the
-# final 0.5 dB bracket are always tried, so a poor guess costs trials and never accuracy. The
-# guesses follow the trimmed threshold's drift of about 0.035 dB/C between 0 and 70 C and the
-# DAC's step of about 1.3 dB, as the whole runs at tt, ss and ff show them.
-TRIMMED = (-2.0, 0.0)         # the kept code woke at 300 uV, the next one did not
+# PREDICTED THRESHOLDS
+# Each threshold is searched outwards from a prediction, and both ends of the final 0.5 dB
+# bracket are always tried, so a poor prediction costs trials and never accuracy. The
+# predictions follow the trimmed threshold's drift of about 0.035 dB/C between 0 and 70 C and
+# the DAC's step of about 1.3 dB, as the whole runs at tt, ss and ff show them.
 TRIM_OFFSET_DB = -0.75        # a kept code reads half a step under the test tone on average
 DRIFT_DB_PER_C = 0.035
-CORNER_SPAN_DB = 1.5
-TEMPERATURE_SPAN_DB = 1.25
 CODE_STEP_DB = 1.3
-CODE_SPAN_DB = 1.0
-
-
-def guess(centre, span):
-    return centre * db(span[0]), centre * db(span[1])
-
-
-def around(centre, shift_db, span_db):
-    return guess(centre, (shift_db - span_db, shift_db + span_db))
 
 
 def trimmed(setup):
@@ -39,11 +27,8 @@ def trimmed(setup):
     code = trim_code(search)
     at_trim = setup.temp == TRIM_TEMP and setup.vdd == TRIM_VDD
     corner = search if at_trim else transistor_tester(setup, "corner", setup.temp, setup.vdd)
-    if at_trim:
-        thr = corner.threshold(code, *guess(TRIM_PEAK, TRIMMED))
-    else:
-        shift = TRIM_OFFSET_DB + DRIFT_DB_PER_C * (setup.temp - TRIM_TEMP)
-        thr = corner.threshold(code, *around(TRIM_PEAK, shift, CORNER_SPAN_DB))
+    shift = TRIM_OFFSET_DB + DRIFT_DB_PER_C * (setup.temp - TRIM_TEMP)
+    thr = corner.threshold(code, TRIM_PEAK * db(shift))
     return code, thr, ([search] if at_trim else [search, corner])
 
 
@@ -58,11 +43,10 @@ def main():
             continue
         tester = transistor_tester(setup, name.split("_")[1], temp, setup.vdd)
         testers.append(tester)
-        shift = DRIFT_DB_PER_C * (temp - setup.temp)
-        figures[name] = tester.threshold(code, *around(thr, shift, TEMPERATURE_SPAN_DB)) * 1e6
+        figures[name] = tester.threshold(code, thr * db(DRIFT_DB_PER_C * (temp - setup.temp))) * 1e6
 
-    shift = CODE_STEP_DB * (NOMINAL_CODE - code)
-    figures["untrimmed_uv"] = corner.threshold(NOMINAL_CODE, *around(thr, shift, CODE_SPAN_DB)) * 1e6
+    nominal = thr * db(CODE_STEP_DB * (NOMINAL_CODE - code))
+    figures["untrimmed_uv"] = corner.threshold(NOMINAL_CODE, nominal) * 1e6
 
     figures.update(amplitude_figures(testers))
     figures["trials"] = sum(len(tester.played) for tester in testers)
