@@ -18,6 +18,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -78,6 +79,9 @@ def detection(records):
     axes.set_xlabel("tone peak at MEMS (uV)")
     axes.set_ylabel("P(WUP within 2 ms)")
     axes.set_xlim(180, 500)
+    axes.set_xticks([200, 250, 300, 350, 400, 450, 500])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6)
     save(figure, "detection.png")

@@ -69,6 +69,14 @@ def test_band_noise_of_a_flat_density():
     assert total == pytest.approx(100e-9 * math.sqrt(1400), rel=1e-9)
 
 
+def test_band_noise_reaches_the_band_ends_between_grid_points():
+    frequencies = log_grid(1.0, 1e5)
+    total = bench.band_noise(frequencies, [100e-9 * 50] * len(frequencies), [50.0] * len(frequencies))
+    assert total == pytest.approx(100e-9 * math.sqrt(1400), rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.band_noise([10.0, 100.0], [1e-6, 1e-6], [1.0, 1.0])
+
+
 def test_noise_grid_must_lie_on_the_ac_grid():
     grid = log_grid(1e-5, 1e6)
     assert bench.on_grid(grid[200:210], grid, list(range(len(grid)))) == list(range(200, 210))

@@ -8,7 +8,7 @@ from dataclasses import replace
 from . import model, waves
 from .bench import (EDGE, TRIAL_TONE_AT, TRIM_TEMP, TRIM_VDD, Setup, charge, events, header_at, macro_text, report,
                     run_command, simulate)
-from .noise import check_operating_point
+from .noise import at_frequency, check_operating_point
 from .search import search_code
 from .spice import SpiceError, read_table, run
 from .trim import trimmed
@@ -236,11 +236,15 @@ def chain_from(table):
 
 
 def band_noise(frequencies, density, gain, band=NOISE_BAND):
-    """Input-referred rms noise in a band, from output densities and the gain on the same grid."""
-    inside = [(f, (d / g) ** 2) for f, d, g in zip(frequencies, density, gain) if band[0] <= f <= band[1]]
-    if len(inside) < 2:
-        raise ValueError("fewer than two grid points in the noise band")
-    return math.sqrt(model.integrate([f for f, _ in inside], [p for _, p in inside]))
+    """Input-referred rms noise over a band, from output densities and the gain on the same grid.
+    The input density is interpolated in log-log at the band's ends where the grid misses them."""
+    referred = [d / g for d, g in zip(density, gain)]
+    inside = [(f, r) for f, r in zip(frequencies, referred) if band[0] < f < band[1]]
+    ends = [(edge, at_frequency(frequencies, referred, edge)) for edge in band]
+    points = [ends[0], *inside, ends[1]]
+    if len(points) < 3:
+        raise ValueError("no grid point inside the noise band")
+    return math.sqrt(model.integrate([f for f, _ in points], [r * r for _, r in points]))
 
 
 def on_grid(frequencies, grid, values):
