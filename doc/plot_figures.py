@@ -12,6 +12,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -130,13 +131,14 @@ def gain(records):
         table["time"] = table.pop("frequency")
         pairs = [(f, g) for f, g in zip(table["time"], table["chain"]) if 1e-3 <= f <= 1e5]
         axes.semilogx([f for f, _ in pairs], [model.db(g) for _, g in pairs], color=colour, label=f"{label}, AC")
-        chain = model_bench.chain_from(table)
+        follower, amplifier, amp2 = record["corner"]["released_gains"]
+        chain = replace(model_bench.chain_from(table), follower=follower, amplifier=amplifier, amp2=amp2)
         axes.semilogx([f for f, _ in pairs], [model.db(chain.gain(f)) for f, _ in pairs], ":", color=colour,
                       linewidth=1.2)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("MEMS to AP - AN (dB)")
     axes.set_ylim(0, 45)
-    axes.set_title("AC (solid) and the model's first-order corners (dotted)", fontsize=8)
+    axes.set_title("AC (solid) and the model (dotted)", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower center")
     save(figure, "gain.png")
