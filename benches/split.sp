@@ -26,7 +26,7 @@ xibias_w IBIAS_S VDD board_ibias
 xmems_w 0 MEMS_W board_mems
 xafe VDD_W VSS MEMS_W SFOUT_W IBIAS_W EN TRIM3 TRIM2 TRIM1 TRIM0
 + SETTLE SETTLE SETTLE NORMAL BIAS_OK_W CMP1_W CMP0_W virlo_afe
-csfout_w SFOUT_W 0 200f
+csfout_w SFOUT_W 0 200f             ; main channel's input
 
 * THE SAME BLOCKS ON THEIR OWN AMMETERS
 * A copy of the front end's top level, block for block; the whole one above checks the sum.
@@ -45,7 +45,7 @@ xoa VDD_OA VSS SFOUT VSS OAP OAN VBP VBN VCM SW_OA SW_OAB virlo_oa
 xamp2 VDD_AMP2 VSS OAP OAN AP AN VBP VBN VCM SW_AMP2 SW_AMP2B virlo_amp2
 xcmp0 VDD_CMP VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP VBN virlo_cmp
 xcmp1 VDD_CMP VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP VBN virlo_cmp
-csfout SFOUT 0 200f
+csfout SFOUT 0 200f                 ; main channel's input
 
 * The pseudo-resistor nodes need a gmin far under the default; see the noise bench.
 .option gmin=1e-13

@@ -56,7 +56,10 @@ def figures_of(log_path, bench):
     return found
 
 
-def save(figure, name):
+def save(figure, name, axes=None, legend=7):
+    if axes is not None:
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=legend)
     figure.tight_layout()
     target = FIGURES / name
     figure.savefig(target, dpi=100)
@@ -83,9 +86,7 @@ def detection(records):
     axes.set_xticks([200, 250, 300, 350, 400, 450, 500])
     axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    save(figure, "detection.png")
+    save(figure, "detection.png", axes, 6)
 
 
 # TRIP POINT AGAINST CODE
@@ -101,9 +102,7 @@ def trip(records):
     axes.set_xlabel("trim code")
     axes.set_ylabel("AP - AN at CMP0 (mV)")
     axes.set_title("trip (solid) and release (dashed)", fontsize=8)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, "trip.png")
+    save(figure, "trip.png", axes, 7)
 
 
 # INPUT NOISE
@@ -117,9 +116,7 @@ def noise(records):
     axes.axvspan(600, 2000, color="grey", alpha=0.15, label="600 Hz to 2 kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise at MEMS (nV/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, "noise.png")
+    save(figure, "noise.png", axes, 7)
 
 
 # CHAIN GAIN

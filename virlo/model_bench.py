@@ -36,7 +36,7 @@ vtone TONE 0 dc 0 ac 1
 xmems TONE MEMS board_mems
 xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 + SETTLE SETTLE SETTLE NORMAL BIAS_OK CMP1 CMP0 virlo_afe
-csfout SFOUT 0 200f
+csfout SFOUT 0 200f                 ; main channel's input
 
 * The pseudo-resistor nodes need a gmin far under the default; see the noise bench.
 .option gmin=1e-13
@@ -111,6 +111,8 @@ wrdata trip.dat vd out0 out1
 .end
 """
 
+# Minimum kit inverters: the board's drivers of the trim pins, and each output's next stage
+# (the capture flop's clock input) with 3 fF of wire.
 INVERTER = """\
 xp{name} {out} {gate} VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn{name} {out} {gate} 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"""

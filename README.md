@@ -89,18 +89,18 @@ From `make check` on a clean clone of commit a294a06 (2026-12-23): `signoff run`
 | `amp2_phase_margin` | differential loop of AMP2 alone, broken in both Cf branches, driven from the OA's output resistance and loaded by two comparator inputs on each side | at least 60 deg | 95.36 | 93.32 | 99.05 |  | AMP2 extracted | met |
 <!-- END results -->
 
-The asleep current of 1.481 uA splits into 1.460 uA of analog (IBIAS included) and 0.021 uA
+In that run (transistors, OA and AMP2 extracted), the asleep current of 1.481 uA splits into 1.460 uA of analog (IBIAS included) and 0.021 uA
 of the routed controller's cells, and the macro draws 0.021 uA with EN low (idle bench at tt).
 By block, from the split bench's operating point at tt, the OA takes 513 nA, AMP2 318 nA, the
 two comparators 239 nA, the bias block 165 nA, the follower 130 nA and IBIAS itself 104 nA.
-The trimmed threshold in the samples reads 287 to 300 uV because the test tone that kept the
-code is the lowest amplitude seen to wake, or one a silent trial lies less than 0.5 dB under.
+The trimmed threshold in the samples reads 287 to 300 uV, the lowest amplitude that woke each
+part with a silent trial less than 0.5 dB under it; 300 uV is the tester's own tone.
 The stretch window of 200 to 350 uV is missed at ff (389 uV at 70 C and 1.98 V).
 
 The behavioural model (virlo/model.py) takes the block gains, the held offset, the
 comparators' trip points and the .noise spectrum from block simulations at each corner, and
-keeps the tester's code at tt, ss and ff. Its trimmed threshold lies 0.46, 0.05 and 0.29 dB
-from the transistors' (row model_agreement, at most 1.5 dB). Its false-wake figure is an
+keeps the tester's code at tt, ss and ff in the same run. Its trimmed threshold lies 0.46, 0.05
+and 0.29 dB from the transistors' (row model_agreement, at most 1.5 dB). Its false-wake figure is an
 estimate from .noise, and `make falsewake` counted fewer trips than it predicts in a raised
 noise (doc/falsewake.md). doc/datasheet.md has the whole electrical table, the model's
 figures at each corner and the main curves.
@@ -185,9 +185,10 @@ The stock clock-tree settings built the CLK tree from clkbuf_16 cells and added 
 32.768 kHz need, so flow/config.mk now gives CTS clkbuf_1 alone and no dummy loads. Each
 comparator clock still gets a three-buffer tree for its two capture flops.
 
-The idle figures below come from `signoff sim --corner tt` runs of the idle bench. The first
-and last rows are the deck itself before and after the change, and the other three are
-scratch copies of it that include the routed netlist of each setting. The flow figures come
+The idle figures below come from `signoff sim --corner tt` runs of the idle bench on the tree
+that became commit 9aa27c6 (2026-12-23), with the OA and AMP2 extracted and the rest from
+schematics. The first and last rows are the deck itself before and after the change, and the
+other three are scratch copies of it that include the routed netlist of each setting. The flow figures come
 from benches/flow.py with the stock settings and from `signoff sim signoff/virlo.toml flow
 --corner tt` with the committed ones.
 

@@ -11,7 +11,9 @@ controller asserts WUP on the first edge and releases it after a programmable si
 Every figure here comes from simulation in ngspice with the sky130A PDK. The OA and AMP2 are
 simulated as extracted from their layouts (capacitance only), the follower, comparators and
 bias block from their schematics, and the controller as its RTL or as the kit cells of its
-routed netlist. Nothing has been measured on silicon.
+routed netlist. Nothing has been measured on silicon. Unless it says otherwise, a figure here
+comes from `make check` on a clean clone of commit a294a06 (2026-12-23), at the corner named,
+with that netlist, and a figure of the model says so.
 
 ## Block diagram
 
@@ -86,9 +88,11 @@ outside CI and recorded in doc/crossings.md.
   periods (61 us) at HOLD = 0 up to 256 periods (7.8 ms) at HOLD = 7. HOLD is compared every
   cycle, so a change acts at once.
 - **Disabled.** EN low opens the bias, switches the VCM string off and holds the controller in
-  reset. The macro then draws 0.021 uA (idle bench, tt).
+  reset. The macro then draws 0.021 uA (idle bench at tt, run of a294a06).
 - **Trim.** TRIM[3:0] sets the comparators' offset through a binary-weighted current DAC on a
-  pedestal of 5.5 LSB. The trip point steps about 1.3 dB a code over 13 dB (figures/trip.png).
+  pedestal of 5.5 LSB. At the three corners the largest step between adjacent codes is 1.33
+to 1.45 dB and code 15 sits 12.9 to 14.4 dB over code 0 (trip bench, comparator schematic,
+run of a294a06, and figures/trip.png).
 
 ## Timing
 
@@ -110,7 +114,7 @@ WUP         _____________________________________/‾‾‾‾‾‾‾‾‾‾
 | Event | Action |
 |---|---|
 | reset released | all settle switches close for 32 T, then open at 32 T (SF), 34 T (OA) and 36 T (AMP2) |
-| 40 T after release | capture enabled, ARMED rises (1.28 ms after EN at every corner) |
+| 40 T after release | capture enabled, ARMED rises (1.28 ms after EN at every corner, chain bench) |
 | comparator edge | captured by a flop on that edge, then a two-flop synchroniser; WUP rises within 3 T |
 | WUP rises | NORMAL rises, SETTLE_OA and SETTLE_AMP2 close for 4 T, the silence count starts after that window |
 | each captured edge while WUP is high | the silence count restarts |
@@ -119,7 +123,7 @@ WUP         _____________________________________/‾‾‾‾‾‾‾‾‾‾
 
 After the fall, no WUP comes in silence for 4.8 ms at the shortest hold at every corner, and
 a 1 mV tone that is on while the switches open still wakes the part within 0.53 ms (chain and
-rewake benches).
+rewake benches in the run of a294a06, OA and AMP2 extracted).
 
 ## Production trim
 
@@ -318,6 +322,6 @@ were seen. The model now takes the offset that the release leaves without noise 
 tt), but not the random part that the noise adds at each release. The record was made before
 that change. The comparators trip less often on broadband noise than the slow-ramp trip points
 predict, so the estimate errs high there. The cause has not been established. A small-signal AC
-run of one comparator at rest (code 3, tt) gives 48 kHz from its input to its internal nodes, so
+run of one comparator at rest (code 3, tt, schematic, on the tree of commit 90a6d41) gives 48 kHz from its input to its internal nodes, so
 a plain input pole does not explain it, and the regeneration's need for overdrive over time is
 the likelier candidate. doc/falsewake.md has the whole record.

@@ -157,7 +157,7 @@ Where a figure is quoted, the run that showed it is named.
 - Seen: with the played noise raised 5.9 times, the whole macro tripped twice in 754 ms at tt where the model expected 4.0. Taking each segment's mean at AP - AN as an offset, the model expected 150 trips (81 in one segment that gave none).
 - Cause: not established. The noise present at each settle release is held as an offset, which the model leaves out, and the comparators trip less often on excursions of a few microseconds than their slow-ramp trip points predict. A small-signal AC run of one comparator at rest gives 48 kHz, so the shortfall is more likely in the regeneration than in an input pole.
 - Fix: none yet. The estimate is labelled as one from .noise, and the datasheet says that the record does not confirm it. A comparator bench with pulses of several widths and overdrives would give the trip point for short excursions.
-- Run: `make falsewake` on the tree of commit 06d22f8 (2026-12-23, tt), and an AC deck of the comparator with the macro's bias at code 3 (tt).
+- Run: `make falsewake` on the tree of commit 06d22f8 (2026-12-23, tt), and an AC deck of the comparator with the macro's bias at code 3 (tt, schematic, on the tree of commit 90a6d41).
 
 ## Model chose another code than the tester at ff
 
@@ -165,3 +165,17 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the model took the block gains from AC at the DC operating point. The settle switches leave the OA at the point that they forced, and the pseudo-resistors hold it for seconds, so during a trial the chain's gain at ff and 27 C is 39.66 dB where AC gives 38.98 dB. At tt the two agree to 0.03 dB. The offset that the release leaves at AP - AN (-0.9 to -1.2 mV) was also missing.
 - Fix: the model bench takes the offset and the three blocks' 1 kHz gains from one transient of the whole macro after the release (a 100 uV tone, far under any threshold), and keeps AC for the corners and .noise for the noise. The code and the trimmed threshold are taken without noise, as the transistor benches see them. The model now keeps the tester's code at every corner and agrees to 0.33, 0.07 and 0.29 dB at tt, ss and ff.
 - Run: `signoff sim signoff/virlo.toml model --corner ff` before and after, and a whole-macro transient with SFOUT, OAP, OAN, AP and AN saved at ff, 27 C (2026-12-23).
+
+## Idle bench blind to the clock tree
+
+- Seen: the idle bench read 17.5 nA of logic current from the Yosys netlist. The routed netlist, which the flow builds with eleven clkbuf_16 and five dummy loads on CLK, drew 41.4 nA in the same deck, and the asleep current rose from 1.478 to 1.496 uA, 4 nA under the 1.5 uA stretch row.
+- Cause: the bench simulated a netlist without the clock tree, so the board's CLK driver charged the flops' clock pins that in the macro the tree's buffers charge from VDD. The flow's stock clock-tree settings gave far more buffering than 39 sinks at 32.768 kHz need.
+- Fix: the idle bench simulates the committed routed netlist (flow/virlo_ctrl_routed.v), which the flow bench compares with each fresh route, and the clock tree is built from clkbuf_1 without dummy loads. The logic draws 21.4 nA and the macro 1.481 uA, with every slack row still met.
+- Run: `signoff sim signoff/virlo.toml idle --corner tt` with each netlist and `flow --corner tt`, on the tree that became commit 9aa27c6 (2026-12-23, OA and AMP2 extracted).
+
+## CI over its CPU budget with the model in it
+
+- Seen: with the model bench added, `.ci/run` on commit 90a6d41 took 93.6 CPU-minutes, over the 90 that the whole check may take.
+- Cause: the trim bench's bracket guesses were set before the trip bench's bias was mended, so each threshold took four to six trials where two or three would do, and the model bench swept every code at 27 C as well as at the corner.
+- Fix: each threshold is searched outwards from a predicted peak (two trials when the prediction is within 0.5 dB), and the model sweeps at 27 C only the codes that its search tries. The trim runs fell from 15 to 21 trials (run of 9098574) to 10 to 17, and the run of a294a06 took 70.3 CPU-minutes.
+- Run: `.ci/run` on clean clones of 90a6d41, 9098574 (90.5 CPU-minutes) and a294a06 (2026-12-23).
