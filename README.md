@@ -114,7 +114,9 @@ simulated millisecond, against a budget of 3. The eight `trim` runs took 2.1 to 
 CPU-minutes each (10 to 17 trials), the eight `chain` runs 1.4 to 1.6, the three `model`
 runs 2.5 to 3.5 and the three `rewake` runs 1.3 to 1.5. The same benches with the same trials
 took 84.4 CPU-minutes in the run of commit 2e28efc and 89.6 in that of ae4d119, so the CPU
-time of one run moves by more than 20% from run to run on this host.
+time of one run moves by more than 20% from run to run on this host. A last `.ci/run` on a clean clone of
+commit d59b0ad, which adds only comments and documents to a294a06, also ended SIGNOFF PASS on
+all three configurations, in 10 min 48 s and 63.9 CPU-minutes.
 
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.
