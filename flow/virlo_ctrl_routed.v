@@ -83,7 +83,10 @@ module virlo_ctrl (ARMED,
  wire _048_;
  wire _049_;
  wire _050_;
+ wire _051_;
  wire _052_;
+ wire _053_;
+ wire _054_;
  wire _055_;
  wire _056_;
  wire _057_;
@@ -151,18 +154,14 @@ module virlo_ctrl (ARMED,
  wire _119_;
  wire _120_;
  wire _121_;
+ wire _122_;
  wire _123_;
  wire _124_;
  wire _125_;
  wire _126_;
  wire _127_;
- wire _128_;
  wire _129_;
  wire _130_;
- wire _131_;
- wire _132_;
- wire _133_;
- wire _134_;
  wire _135_;
  wire _136_;
  wire _137_;
@@ -170,19 +169,12 @@ module virlo_ctrl (ARMED,
  wire _139_;
  wire _140_;
  wire _141_;
+ wire _142_;
  wire _143_;
  wire _144_;
  wire _145_;
  wire _146_;
  wire _147_;
- wire _148_;
- wire _149_;
- wire _150_;
- wire _151_;
- wire _152_;
- wire _153_;
- wire _154_;
- wire _155_;
  wire capture_clear;
  wire edge_meta;
  wire edge_seen;
@@ -236,585 +228,575 @@ module virlo_ctrl (ARMED,
  wire net2;
  wire net3;
  wire net4;
- wire net18;
- wire net20;
- wire net21;
- wire net19;
+ wire net17;
  wire clknet_0_CLK;
  wire clknet_2_0__leaf_CLK;
  wire clknet_2_1__leaf_CLK;
  wire clknet_2_2__leaf_CLK;
  wire clknet_2_3__leaf_CLK;
+ wire net18;
+ wire net19;
  wire [1:0] clknet_0_CMP;
  wire [1:0] clknet_1_0__leaf_CMP;
  wire [1:0] clknet_1_1__leaf_CMP;
 
  sky130_fd_sc_hd__dfrtp_1 \ARMED$_DFF_PN0_  (.D(_000_),
     .Q(net10),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_3__leaf_CLK));
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \NORMAL$_DFF_PN0_  (.D(\state_next[1] ),
     .Q(net11),
-    .RESET_B(net20),
+    .RESET_B(net19),
     .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfstp_1 \SETTLE_AMP2$_DFF_PN1_  (.D(_004_),
     .Q(net12),
-    .SET_B(reset_n),
+    .SET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfstp_1 \SETTLE_OA$_DFF_PN1_  (.D(_005_),
     .Q(net13),
-    .SET_B(reset_n),
+    .SET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfstp_1 \SETTLE_SF$_DFF_PN1_  (.D(_006_),
     .Q(net14),
-    .SET_B(reset_n),
+    .SET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
- sky130_fd_sc_hd__nand3_1 _157_ (.A(\silence[7] ),
+ sky130_fd_sc_hd__inv_1 _149_ (.A(_009_),
+    .Y(_016_));
+ sky130_fd_sc_hd__inv_1 _150_ (.A(\silence[5] ),
+    .Y(_015_));
+ sky130_fd_sc_hd__nand3_1 _151_ (.A(\silence[7] ),
     .B(\silence[6] ),
-    .C(_014_),
-    .Y(_021_));
- sky130_fd_sc_hd__inv_1 _158_ (.A(_011_),
-    .Y(_018_));
- sky130_fd_sc_hd__inv_1 _159_ (.A(\silence[5] ),
-    .Y(_017_));
- sky130_fd_sc_hd__nand2_1 _161_ (.A(\state[0] ),
-    .B(net21),
-    .Y(_143_));
- sky130_fd_sc_hd__o21bai_1 _162_ (.A1(\silence[7] ),
-    .A2(_015_),
-    .B1_N(\hold_value[0] ),
-    .Y(_144_));
- sky130_fd_sc_hd__a21oi_1 _163_ (.A1(_021_),
-    .A2(_144_),
-    .B1(\silence[8] ),
-    .Y(_145_));
- sky130_fd_sc_hd__a21oi_1 _164_ (.A1(\hold_value[2] ),
-    .A2(\hold_value[1] ),
-    .B1(\silence[8] ),
-    .Y(_146_));
- sky130_fd_sc_hd__o31ai_1 _165_ (.A1(\silence[7] ),
-    .A2(\silence[6] ),
-    .A3(_014_),
-    .B1(_146_),
-    .Y(_147_));
- sky130_fd_sc_hd__nor2b_1 _166_ (.A(\hold_value[1] ),
-    .B_N(_010_),
-    .Y(_148_));
- sky130_fd_sc_hd__nor2_1 _167_ (.A(\hold_value[0] ),
-    .B(\hold_value[2] ),
-    .Y(_149_));
- sky130_fd_sc_hd__o21ai_1 _168_ (.A1(_013_),
-    .A2(_148_),
-    .B1(_149_),
+    .C(_012_),
+    .Y(_019_));
+ sky130_fd_sc_hd__a21oi_1 _156_ (.A1(edge_seen),
+    .A2(\state[0] ),
+    .B1(net11),
+    .Y(_135_));
+ sky130_fd_sc_hd__inv_1 _157_ (.A(\hold_value[2] ),
+    .Y(_136_));
+ sky130_fd_sc_hd__nor2_1 _158_ (.A(_007_),
+    .B(_011_),
+    .Y(_137_));
+ sky130_fd_sc_hd__nor2_1 _159_ (.A(_010_),
+    .B(_020_),
+    .Y(_138_));
+ sky130_fd_sc_hd__o21ai_0 _160_ (.A1(\hold_value[1] ),
+    .A2(_137_),
+    .B1(_138_),
+    .Y(_139_));
+ sky130_fd_sc_hd__inv_1 _161_ (.A(_011_),
+    .Y(_140_));
+ sky130_fd_sc_hd__nand2b_1 _162_ (.A_N(\hold_value[1] ),
+    .B(_008_),
+    .Y(_041_));
+ sky130_fd_sc_hd__a21oi_1 _163_ (.A1(_140_),
+    .A2(_041_),
+    .B1(\hold_value[0] ),
     .Y(_042_));
- sky130_fd_sc_hd__nor2_1 _169_ (.A(_019_),
-    .B(\silence[8] ),
+ sky130_fd_sc_hd__o22ai_1 _164_ (.A1(_136_),
+    .A2(_020_),
+    .B1(_139_),
+    .B2(_042_),
     .Y(_043_));
- sky130_fd_sc_hd__o21ai_1 _170_ (.A1(\hold_value[0] ),
+ sky130_fd_sc_hd__nor2_1 _165_ (.A(_017_),
+    .B(\silence[8] ),
+    .Y(_044_));
+ sky130_fd_sc_hd__o21ai_0 _166_ (.A1(\hold_value[0] ),
     .A2(\hold_value[1] ),
     .B1(\hold_value[2] ),
-    .Y(_044_));
- sky130_fd_sc_hd__a21oi_2 _171_ (.A1(_043_),
-    .A2(_044_),
-    .B1(_022_),
     .Y(_045_));
- sky130_fd_sc_hd__inv_1 _172_ (.A(_012_),
+ sky130_fd_sc_hd__o21bai_1 _167_ (.A1(\silence[7] ),
+    .A2(_013_),
+    .B1_N(\hold_value[0] ),
     .Y(_046_));
- sky130_fd_sc_hd__nor3_1 _173_ (.A(_013_),
-    .B(_012_),
-    .C(_009_),
-    .Y(_047_));
- sky130_fd_sc_hd__a211o_1 _174_ (.A1(\hold_value[1] ),
+ sky130_fd_sc_hd__a21oi_1 _168_ (.A1(_019_),
     .A2(_046_),
-    .B1(_047_),
-    .C1(\hold_value[2] ),
-    .X(_048_));
- sky130_fd_sc_hd__nand4_2 _175_ (.A(_147_),
-    .B(_042_),
-    .C(_045_),
-    .D(_048_),
+    .B1(\silence[8] ),
+    .Y(_047_));
+ sky130_fd_sc_hd__nor3_1 _169_ (.A(\silence[7] ),
+    .B(\silence[6] ),
+    .C(_012_),
+    .Y(_048_));
+ sky130_fd_sc_hd__a211oi_1 _170_ (.A1(\hold_value[2] ),
+    .A2(\hold_value[1] ),
+    .B1(\silence[8] ),
+    .C1(_048_),
     .Y(_049_));
- sky130_fd_sc_hd__nor2_4 _176_ (.A(_145_),
-    .B(_049_),
+ sky130_fd_sc_hd__a211oi_2 _171_ (.A1(_044_),
+    .A2(_045_),
+    .B1(_047_),
+    .C1(_049_),
     .Y(_050_));
- sky130_fd_sc_hd__nand2_1 _178_ (.A(\state[0] ),
-    .B(edge_seen),
+ sky130_fd_sc_hd__inv_1 _172_ (.A(\state[0] ),
+    .Y(_051_));
+ sky130_fd_sc_hd__nor2_1 _173_ (.A(edge_seen),
+    .B(_051_),
     .Y(_052_));
- sky130_fd_sc_hd__o21ai_0 _181_ (.A1(\state[0] ),
-    .A2(net21),
-    .B1(\state[2] ),
-    .Y(_055_));
- sky130_fd_sc_hd__o21a_1 _182_ (.A1(net21),
-    .A2(_052_),
-    .B1(_055_),
-    .X(_056_));
- sky130_fd_sc_hd__o31ai_2 _183_ (.A1(edge_seen),
-    .A2(_143_),
-    .A3(_050_),
-    .B1(_056_),
-    .Y(_057_));
- sky130_fd_sc_hd__and3_1 _184_ (.A(\phase[4] ),
-    .B(_027_),
-    .C(\phase[5] ),
-    .X(_058_));
- sky130_fd_sc_hd__and4bb_1 _185_ (.A_N(\phase[5] ),
-    .B_N(\phase[2] ),
-    .C(_007_),
-    .D(net21),
-    .X(_059_));
- sky130_fd_sc_hd__nor2_1 _186_ (.A(\phase[4] ),
-    .B(\state[0] ),
-    .Y(_060_));
- sky130_fd_sc_hd__nand4b_1 _187_ (.A_N(_027_),
-    .B(_026_),
-    .C(_059_),
-    .D(_060_),
-    .Y(_061_));
- sky130_fd_sc_hd__o21ai_0 _188_ (.A1(_008_),
-    .A2(_058_),
-    .B1(_061_),
-    .Y(_062_));
- sky130_fd_sc_hd__nor2_1 _189_ (.A(_057_),
-    .B(_062_),
-    .Y(\phase_next[2] ));
- sky130_fd_sc_hd__inv_1 _190_ (.A(\state[0] ),
-    .Y(_063_));
- sky130_fd_sc_hd__a21oi_1 _191_ (.A1(\state[0] ),
-    .A2(edge_seen),
-    .B1(net21),
-    .Y(_064_));
- sky130_fd_sc_hd__nor2_1 _192_ (.A(\state[2] ),
-    .B(_064_),
-    .Y(_065_));
- sky130_fd_sc_hd__o31a_4 _193_ (.A1(_063_),
-    .A2(edge_seen),
-    .A3(_050_),
-    .B1(_065_),
-    .X(\state_next[1] ));
- sky130_fd_sc_hd__nor2_1 _194_ (.A(\state[2] ),
-    .B(_143_),
-    .Y(_066_));
- sky130_fd_sc_hd__o21ai_1 _195_ (.A1(edge_seen),
+ sky130_fd_sc_hd__a21boi_0 _174_ (.A1(_043_),
     .A2(_050_),
-    .B1(_066_),
-    .Y(_067_));
- sky130_fd_sc_hd__nand4b_1 _196_ (.A_N(\phase[5] ),
+    .B1_N(_052_),
+    .Y(_053_));
+ sky130_fd_sc_hd__nor3_1 _175_ (.A(\state[2] ),
+    .B(_135_),
+    .C(_053_),
+    .Y(\state_next[1] ));
+ sky130_fd_sc_hd__inv_1 _176_ (.A(\phase[3] ),
+    .Y(_022_));
+ sky130_fd_sc_hd__nand3b_1 _177_ (.A_N(\phase[5] ),
+    .B(_023_),
+    .C(\phase[4] ),
+    .Y(_054_));
+ sky130_fd_sc_hd__and2_1 _178_ (.A(_051_),
+    .B(_054_),
+    .X(_055_));
+ sky130_fd_sc_hd__nand2b_1 _179_ (.A_N(\state[2] ),
+    .B(net11),
+    .Y(_056_));
+ sky130_fd_sc_hd__nor2_1 _180_ (.A(_055_),
+    .B(_056_),
+    .Y(_057_));
+ sky130_fd_sc_hd__nand4bb_2 _181_ (.A_N(\state[0] ),
+    .B_N(\phase[4] ),
+    .C(\phase[5] ),
+    .D(_023_),
+    .Y(_058_));
+ sky130_fd_sc_hd__nor2_1 _182_ (.A(net11),
     .B(\state[2] ),
-    .C(_025_),
-    .D(\phase[4] ),
-    .Y(_068_));
- sky130_fd_sc_hd__a32oi_1 _197_ (.A1(\phase[5] ),
-    .A2(_025_),
-    .A3(_060_),
-    .B1(_052_),
-    .B2(\state[0] ),
-    .Y(_069_));
- sky130_fd_sc_hd__o21a_1 _198_ (.A1(net21),
-    .A2(_069_),
+    .Y(_059_));
+ sky130_fd_sc_hd__nand2_2 _183_ (.A(_058_),
+    .B(_059_),
+    .Y(_060_));
+ sky130_fd_sc_hd__o31ai_2 _184_ (.A1(net11),
+    .A2(\state[0] ),
+    .A3(_054_),
+    .B1(\state[2] ),
+    .Y(_061_));
+ sky130_fd_sc_hd__nand2_1 _185_ (.A(edge_seen),
+    .B(\state[0] ),
+    .Y(_062_));
+ sky130_fd_sc_hd__o211ai_1 _186_ (.A1(\state[0] ),
+    .A2(_054_),
+    .B1(_062_),
+    .C1(net11),
+    .Y(_063_));
+ sky130_fd_sc_hd__o211a_1 _187_ (.A1(_052_),
+    .A2(_060_),
     .B1(_061_),
-    .X(_070_));
- sky130_fd_sc_hd__o32a_1 _199_ (.A1(\state[0] ),
-    .A2(net21),
-    .A3(_068_),
-    .B1(_070_),
-    .B2(\state[2] ),
-    .X(_071_));
- sky130_fd_sc_hd__nand2_1 _200_ (.A(_067_),
-    .B(_071_),
+    .C1(_063_),
+    .X(_064_));
+ sky130_fd_sc_hd__a31oi_1 _188_ (.A1(_043_),
+    .A2(_050_),
+    .A3(_057_),
+    .B1(_064_),
+    .Y(_065_));
+ sky130_fd_sc_hd__inv_1 _189_ (.A(_065_),
     .Y(\state_next[0] ));
- sky130_fd_sc_hd__nand2_1 _201_ (.A(\phase[4] ),
-    .B(_027_),
+ sky130_fd_sc_hd__nand2_1 _190_ (.A(_043_),
+    .B(_050_),
+    .Y(_066_));
+ sky130_fd_sc_hd__nor2_1 _191_ (.A(edge_seen),
+    .B(_055_),
+    .Y(_067_));
+ sky130_fd_sc_hd__nor2_1 _192_ (.A(\state[0] ),
+    .B(_054_),
+    .Y(_068_));
+ sky130_fd_sc_hd__nor2_1 _193_ (.A(\state[2] ),
+    .B(_068_),
+    .Y(_069_));
+ sky130_fd_sc_hd__nand2_1 _194_ (.A(_051_),
+    .B(_054_),
+    .Y(_070_));
+ sky130_fd_sc_hd__a21oi_1 _195_ (.A1(\state[2] ),
+    .A2(_070_),
+    .B1(net11),
+    .Y(_071_));
+ sky130_fd_sc_hd__nor2_1 _196_ (.A(\phase[4] ),
+    .B(_025_),
     .Y(_072_));
- sky130_fd_sc_hd__nor2_1 _202_ (.A(net21),
-    .B(edge_seen),
+ sky130_fd_sc_hd__nand2_1 _197_ (.A(\phase[4] ),
+    .B(_025_),
     .Y(_073_));
- sky130_fd_sc_hd__nor2_1 _203_ (.A(_063_),
-    .B(_073_),
+ sky130_fd_sc_hd__o22ai_1 _198_ (.A1(net11),
+    .A2(_062_),
+    .B1(_073_),
+    .B2(\phase[5] ),
     .Y(_074_));
- sky130_fd_sc_hd__nor2_1 _204_ (.A(\state[2] ),
+ sky130_fd_sc_hd__nor2_1 _199_ (.A(_072_),
     .B(_074_),
     .Y(_075_));
- sky130_fd_sc_hd__nand2b_1 _205_ (.A_N(_145_),
-    .B(_066_),
-    .Y(_076_));
- sky130_fd_sc_hd__nor2_1 _206_ (.A(\state[0] ),
-    .B(net21),
-    .Y(_077_));
- sky130_fd_sc_hd__nand3b_1 _207_ (.A_N(\phase[5] ),
-    .B(_025_),
-    .C(\phase[4] ),
-    .Y(_078_));
- sky130_fd_sc_hd__nand3_1 _208_ (.A(\state[2] ),
-    .B(_077_),
-    .C(_078_),
-    .Y(_079_));
- sky130_fd_sc_hd__a21boi_0 _209_ (.A1(edge_seen),
-    .A2(_066_),
-    .B1_N(_079_),
-    .Y(_080_));
- sky130_fd_sc_hd__o21ai_1 _210_ (.A1(_049_),
-    .A2(_076_),
-    .B1(_080_),
-    .Y(_081_));
- sky130_fd_sc_hd__or2_2 _211_ (.A(\phase[4] ),
-    .B(_027_),
-    .X(_082_));
- sky130_fd_sc_hd__o221ai_1 _212_ (.A1(\phase[5] ),
-    .A2(_072_),
+ sky130_fd_sc_hd__o21ai_0 _200_ (.A1(_069_),
+    .A2(_071_),
     .B1(_075_),
-    .B2(_081_),
-    .C1(_082_),
-    .Y(_083_));
- sky130_fd_sc_hd__inv_1 _213_ (.A(_083_),
+    .Y(_076_));
+ sky130_fd_sc_hd__a31oi_1 _201_ (.A1(net11),
+    .A2(_066_),
+    .A3(_067_),
+    .B1(_076_),
     .Y(\phase_next[4] ));
- sky130_fd_sc_hd__and3b_1 _214_ (.A_N(\phase[4] ),
+ sky130_fd_sc_hd__nand2_1 _202_ (.A(_135_),
+    .B(_058_),
+    .Y(_077_));
+ sky130_fd_sc_hd__o21ai_0 _203_ (.A1(\state[0] ),
+    .A2(_054_),
+    .B1(net11),
+    .Y(_078_));
+ sky130_fd_sc_hd__a21oi_1 _204_ (.A1(_077_),
+    .A2(_078_),
+    .B1(\state[2] ),
+    .Y(_079_));
+ sky130_fd_sc_hd__inv_1 _205_ (.A(net11),
+    .Y(_080_));
+ sky130_fd_sc_hd__and3_1 _206_ (.A(_080_),
+    .B(\state[2] ),
+    .C(_055_),
+    .X(_081_));
+ sky130_fd_sc_hd__nand3_1 _207_ (.A(\phase[4] ),
     .B(\phase[5] ),
     .C(_025_),
-    .X(_084_));
- sky130_fd_sc_hd__a211oi_1 _215_ (.A1(_077_),
-    .A2(_084_),
-    .B1(_074_),
-    .C1(\state[2] ),
+    .Y(_082_));
+ sky130_fd_sc_hd__nand2_1 _208_ (.A(_024_),
+    .B(_082_),
+    .Y(_083_));
+ sky130_fd_sc_hd__o21ai_0 _209_ (.A1(_079_),
+    .A2(_081_),
+    .B1(_083_),
+    .Y(_084_));
+ sky130_fd_sc_hd__a31oi_1 _210_ (.A1(_066_),
+    .A2(_060_),
+    .A3(_067_),
+    .B1(_084_),
+    .Y(\phase_next[3] ));
+ sky130_fd_sc_hd__nor2_1 _211_ (.A(edge_seen),
+    .B(\state[2] ),
     .Y(_085_));
- sky130_fd_sc_hd__inv_1 _216_ (.A(_072_),
+ sky130_fd_sc_hd__nor2_1 _212_ (.A(_051_),
+    .B(_085_),
     .Y(_086_));
- sky130_fd_sc_hd__nand2_1 _217_ (.A(\phase[5] ),
+ sky130_fd_sc_hd__nor2_1 _213_ (.A(net11),
     .B(_086_),
     .Y(_087_));
- sky130_fd_sc_hd__nand2_1 _218_ (.A(_026_),
-    .B(_087_),
+ sky130_fd_sc_hd__a2111oi_1 _214_ (.A1(_043_),
+    .A2(_050_),
+    .B1(_087_),
+    .C1(_051_),
+    .D1(edge_seen),
     .Y(_088_));
- sky130_fd_sc_hd__o21ai_0 _219_ (.A1(_081_),
-    .A2(_085_),
-    .B1(_088_),
-    .Y(_089_));
- sky130_fd_sc_hd__inv_1 _220_ (.A(_089_),
-    .Y(\phase_next[3] ));
- sky130_fd_sc_hd__nor2_1 _221_ (.A(_028_),
-    .B(_058_),
+ sky130_fd_sc_hd__and3_1 _215_ (.A(\phase[4] ),
+    .B(\phase[5] ),
+    .C(_025_),
+    .X(_089_));
+ sky130_fd_sc_hd__nor2_1 _216_ (.A(_080_),
+    .B(\state[2] ),
     .Y(_090_));
- sky130_fd_sc_hd__nor2_1 _222_ (.A(_057_),
-    .B(_090_),
+ sky130_fd_sc_hd__o22ai_1 _217_ (.A1(_026_),
+    .A2(_089_),
+    .B1(_087_),
+    .B2(_090_),
+    .Y(_091_));
+ sky130_fd_sc_hd__nor2_1 _218_ (.A(_088_),
+    .B(_091_),
+    .Y(\phase_next[2] ));
+ sky130_fd_sc_hd__o22a_1 _219_ (.A1(_053_),
+    .A2(_056_),
+    .B1(_086_),
+    .B2(net11),
+    .X(_092_));
+ sky130_fd_sc_hd__nor2_1 _220_ (.A(_027_),
+    .B(_089_),
+    .Y(_093_));
+ sky130_fd_sc_hd__nor2_1 _221_ (.A(_092_),
+    .B(_093_),
     .Y(\phase_next[1] ));
- sky130_fd_sc_hd__a21oi_1 _223_ (.A1(\phase[0] ),
-    .A2(_087_),
-    .B1(_057_),
+ sky130_fd_sc_hd__a21oi_1 _222_ (.A1(\phase[0] ),
+    .A2(_082_),
+    .B1(_092_),
     .Y(\phase_next[0] ));
- sky130_fd_sc_hd__or3_1 _224_ (.A(\state[2] ),
-    .B(edge_seen),
-    .C(_143_),
-    .X(_091_));
- sky130_fd_sc_hd__o21ai_1 _225_ (.A1(_050_),
-    .A2(_091_),
-    .B1(_079_),
-    .Y(\state_next[2] ));
- sky130_fd_sc_hd__nor3_1 _226_ (.A(\state[2] ),
-    .B(\state[0] ),
-    .C(net21),
-    .Y(_092_));
- sky130_fd_sc_hd__xor2_1 _227_ (.A(net21),
-    .B(edge_seen),
-    .X(_093_));
- sky130_fd_sc_hd__a22oi_1 _228_ (.A1(_084_),
-    .A2(_092_),
-    .B1(_093_),
-    .B2(\state[0] ),
+ sky130_fd_sc_hd__a21o_1 _223_ (.A1(_053_),
+    .A2(_090_),
+    .B1(_081_),
+    .X(\state_next[2] ));
+ sky130_fd_sc_hd__o21ai_0 _224_ (.A1(\state[2] ),
+    .A2(_058_),
+    .B1(_062_),
     .Y(_094_));
- sky130_fd_sc_hd__nand2_1 _229_ (.A(_055_),
-    .B(_094_),
-    .Y(_095_));
- sky130_fd_sc_hd__o21ai_0 _230_ (.A1(_049_),
-    .A2(_076_),
-    .B1(_095_),
+ sky130_fd_sc_hd__o21a_1 _225_ (.A1(net11),
+    .A2(\state[0] ),
+    .B1(\state[2] ),
+    .X(_095_));
+ sky130_fd_sc_hd__a21oi_1 _226_ (.A1(\phase[4] ),
+    .A2(_025_),
+    .B1(\phase[5] ),
     .Y(_096_));
- sky130_fd_sc_hd__o21ai_1 _231_ (.A1(\phase[5] ),
-    .A2(_086_),
-    .B1(_096_),
+ sky130_fd_sc_hd__a211oi_1 _227_ (.A1(_080_),
+    .A2(_094_),
+    .B1(_095_),
+    .C1(_096_),
     .Y(_097_));
- sky130_fd_sc_hd__inv_1 _232_ (.A(_097_),
+ sky130_fd_sc_hd__inv_1 _228_ (.A(_097_),
+    .Y(_098_));
+ sky130_fd_sc_hd__nand2_1 _229_ (.A(net11),
+    .B(_052_),
+    .Y(_099_));
+ sky130_fd_sc_hd__a21oi_1 _230_ (.A1(_043_),
+    .A2(_050_),
+    .B1(_099_),
+    .Y(_100_));
+ sky130_fd_sc_hd__nor2_1 _231_ (.A(_098_),
+    .B(_100_),
     .Y(\phase_next[5] ));
- sky130_fd_sc_hd__o22a_1 _233_ (.A1(\state[2] ),
-    .A2(_069_),
-    .B1(_068_),
-    .B2(\state[0] ),
-    .X(_098_));
- sky130_fd_sc_hd__o21bai_1 _234_ (.A1(net21),
-    .A2(_098_),
+ sky130_fd_sc_hd__o21bai_1 _232_ (.A1(\state_next[1] ),
+    .A2(_065_),
     .B1_N(net10),
     .Y(_000_));
- sky130_fd_sc_hd__and2_1 _235_ (.A(net6),
+ sky130_fd_sc_hd__and2_1 _233_ (.A(net6),
     .B(net5),
     .X(reset_request_n));
- sky130_fd_sc_hd__nand2b_1 _236_ (.A_N(edge_seen),
-    .B(\state_next[0] ),
+ sky130_fd_sc_hd__nor2_1 _234_ (.A(edge_seen),
+    .B(_065_),
+    .Y(_101_));
+ sky130_fd_sc_hd__inv_1 _235_ (.A(_101_),
     .Y(_001_));
- sky130_fd_sc_hd__inv_1 _237_ (.A(edge_meta),
-    .Y(_099_));
- sky130_fd_sc_hd__nor2_1 _238_ (.A(_099_),
-    .B(_001_),
-    .Y(_003_));
- sky130_fd_sc_hd__nor4_1 _239_ (.A(\rise_hit[0] ),
+ sky130_fd_sc_hd__and2_1 _236_ (.A(edge_meta),
+    .B(_101_),
+    .X(_003_));
+ sky130_fd_sc_hd__nor4_1 _237_ (.A(\rise_hit[0] ),
     .B(\rise_hit[1] ),
     .C(\fall_hit[0] ),
     .D(\fall_hit[1] ),
-    .Y(_100_));
- sky130_fd_sc_hd__nor2_1 _240_ (.A(_001_),
-    .B(_100_),
-    .Y(_002_));
- sky130_fd_sc_hd__mux2i_1 _241_ (.A0(_052_),
-    .A1(\state[0] ),
-    .S(net21),
-    .Y(_101_));
- sky130_fd_sc_hd__nand2_1 _242_ (.A(_061_),
-    .B(_101_),
     .Y(_102_));
- sky130_fd_sc_hd__nor2_1 _243_ (.A(\state[2] ),
-    .B(_102_),
+ sky130_fd_sc_hd__nor3_1 _238_ (.A(edge_seen),
+    .B(_065_),
+    .C(_102_),
+    .Y(_002_));
+ sky130_fd_sc_hd__nor2_1 _239_ (.A(\state[2] ),
+    .B(_135_),
     .Y(_103_));
- sky130_fd_sc_hd__o41ai_1 _244_ (.A1(\state[2] ),
-    .A2(\state[0] ),
-    .A3(net21),
-    .A4(_084_),
-    .B1(_055_),
+ sky130_fd_sc_hd__nor2_1 _240_ (.A(_103_),
+    .B(_081_),
     .Y(_104_));
- sky130_fd_sc_hd__nand2_1 _245_ (.A(_083_),
-    .B(net18),
+ sky130_fd_sc_hd__a311oi_1 _241_ (.A1(net11),
+    .A2(_066_),
+    .A3(_067_),
+    .B1(_104_),
+    .C1(_076_),
     .Y(_105_));
- sky130_fd_sc_hd__nand2_1 _246_ (.A(\state_next[2] ),
-    .B(_097_),
+ sky130_fd_sc_hd__o211ai_1 _242_ (.A1(_052_),
+    .A2(_060_),
+    .B1(_061_),
+    .C1(_063_),
     .Y(_106_));
- sky130_fd_sc_hd__a211o_1 _247_ (.A1(_105_),
+ sky130_fd_sc_hd__nand2_1 _243_ (.A(_097_),
+    .B(_099_),
+    .Y(_107_));
+ sky130_fd_sc_hd__nor3_1 _244_ (.A(_064_),
+    .B(_057_),
+    .C(_097_),
+    .Y(_108_));
+ sky130_fd_sc_hd__a31oi_1 _245_ (.A1(_066_),
     .A2(_106_),
-    .B1(\phase_next[2] ),
-    .C1(\phase_next[3] ),
-    .X(_107_));
- sky130_fd_sc_hd__and2_1 _248_ (.A(\state_next[2] ),
-    .B(_097_),
-    .X(_108_));
- sky130_fd_sc_hd__nand2_1 _249_ (.A(_083_),
-    .B(_108_),
+    .A3(_107_),
+    .B1(_108_),
     .Y(_109_));
- sky130_fd_sc_hd__nand2_1 _250_ (.A(_097_),
-    .B(net18),
-    .Y(_110_));
- sky130_fd_sc_hd__nand4b_1 _251_ (.A_N(_103_),
-    .B(_107_),
-    .C(_109_),
-    .D(_110_),
-    .Y(_004_));
- sky130_fd_sc_hd__and2_1 _252_ (.A(_062_),
-    .B(_090_),
-    .X(_111_));
- sky130_fd_sc_hd__o21ai_0 _253_ (.A1(_057_),
-    .A2(_111_),
-    .B1(\state_next[2] ),
-    .Y(_112_));
- sky130_fd_sc_hd__o21bai_1 _254_ (.A1(\phase_next[3] ),
-    .A2(_112_),
-    .B1_N(net18),
-    .Y(_113_));
- sky130_fd_sc_hd__o211ai_1 _255_ (.A1(_057_),
-    .A2(_111_),
-    .B1(net18),
-    .C1(_089_),
-    .Y(_114_));
- sky130_fd_sc_hd__a21oi_1 _256_ (.A1(_106_),
-    .A2(_114_),
-    .B1(\phase_next[4] ),
-    .Y(_115_));
- sky130_fd_sc_hd__a211o_1 _257_ (.A1(_097_),
-    .A2(_113_),
-    .B1(_115_),
-    .C1(_103_),
-    .X(_005_));
- sky130_fd_sc_hd__nand2_1 _258_ (.A(_109_),
-    .B(_110_),
+ sky130_fd_sc_hd__nor2_1 _246_ (.A(_105_),
+    .B(_109_),
     .Y(_006_));
- sky130_fd_sc_hd__inv_1 _259_ (.A(capture_clear),
-    .Y(_029_));
- sky130_fd_sc_hd__xnor2_1 _260_ (.A(\hold_sync[0] ),
+ sky130_fd_sc_hd__nand3_1 _247_ (.A(_062_),
+    .B(_059_),
+    .C(_075_),
+    .Y(_110_));
+ sky130_fd_sc_hd__o311ai_1 _248_ (.A1(_098_),
+    .A2(_100_),
+    .A3(_104_),
+    .B1(_110_),
+    .C1(_065_),
+    .Y(_111_));
+ sky130_fd_sc_hd__o32ai_1 _249_ (.A1(\phase_next[3] ),
+    .A2(\phase_next[2] ),
+    .A3(_111_),
+    .B1(_109_),
+    .B2(_105_),
+    .Y(_004_));
+ sky130_fd_sc_hd__o32ai_1 _250_ (.A1(_026_),
+    .A2(_027_),
+    .A3(_089_),
+    .B1(_087_),
+    .B2(_090_),
+    .Y(_112_));
+ sky130_fd_sc_hd__nor2_1 _251_ (.A(_088_),
+    .B(_112_),
+    .Y(_113_));
+ sky130_fd_sc_hd__o32ai_1 _252_ (.A1(\phase_next[3] ),
+    .A2(_111_),
+    .A3(_113_),
+    .B1(_105_),
+    .B2(_109_),
+    .Y(_005_));
+ sky130_fd_sc_hd__inv_1 _253_ (.A(capture_clear),
+    .Y(_028_));
+ sky130_fd_sc_hd__inv_1 _254_ (.A(\hold_sync[1] ),
+    .Y(_114_));
+ sky130_fd_sc_hd__xnor2_1 _255_ (.A(\hold_sync[0] ),
     .B(\hold_last[0] ),
-    .Y(_116_));
- sky130_fd_sc_hd__xnor2_1 _261_ (.A(\hold_sync[1] ),
-    .B(\hold_last[1] ),
-    .Y(_117_));
- sky130_fd_sc_hd__nand2_1 _262_ (.A(_116_),
-    .B(_117_),
-    .Y(_118_));
- sky130_fd_sc_hd__xor2_1 _263_ (.A(\hold_sync[2] ),
+    .Y(_115_));
+ sky130_fd_sc_hd__xnor2_1 _256_ (.A(\hold_sync[2] ),
     .B(\hold_last[2] ),
-    .X(_119_));
- sky130_fd_sc_hd__nor2_1 _264_ (.A(_118_),
-    .B(_119_),
-    .Y(_120_));
- sky130_fd_sc_hd__mux2_2 _265_ (.A0(\hold_value[1] ),
-    .A1(\hold_last[1] ),
-    .S(_120_),
-    .X(_030_));
- sky130_fd_sc_hd__mux2_2 _266_ (.A0(\hold_value[0] ),
-    .A1(\hold_last[0] ),
-    .S(_120_),
-    .X(_031_));
- sky130_fd_sc_hd__a21boi_4 _267_ (.A1(_067_),
-    .A2(_071_),
-    .B1_N(\state_next[1] ),
+    .Y(_116_));
+ sky130_fd_sc_hd__a31oi_1 _257_ (.A1(\hold_last[1] ),
+    .A2(_115_),
+    .A3(_116_),
+    .B1(\hold_value[1] ),
+    .Y(_117_));
+ sky130_fd_sc_hd__nand2_1 _258_ (.A(_115_),
+    .B(_116_),
+    .Y(_118_));
+ sky130_fd_sc_hd__o21ai_0 _259_ (.A1(\hold_last[1] ),
+    .A2(_118_),
+    .B1(\hold_value[1] ),
+    .Y(_119_));
+ sky130_fd_sc_hd__o21ai_0 _260_ (.A1(_114_),
+    .A2(_117_),
+    .B1(_119_),
+    .Y(_029_));
+ sky130_fd_sc_hd__xor2_1 _261_ (.A(\hold_sync[1] ),
+    .B(\hold_last[1] ),
+    .X(_120_));
+ sky130_fd_sc_hd__nor2_1 _262_ (.A(_118_),
+    .B(_120_),
     .Y(_121_));
- sky130_fd_sc_hd__nor3_1 _269_ (.A(\state[2] ),
-    .B(edge_seen),
-    .C(_143_),
+ sky130_fd_sc_hd__mux2_2 _263_ (.A0(\hold_value[0] ),
+    .A1(\hold_last[0] ),
+    .S(_121_),
+    .X(_030_));
+ sky130_fd_sc_hd__o211a_1 _264_ (.A1(_064_),
+    .A2(_057_),
+    .B1(_043_),
+    .C1(_050_),
+    .X(_122_));
+ sky130_fd_sc_hd__nor2_1 _265_ (.A(_052_),
+    .B(_106_),
     .Y(_123_));
- sky130_fd_sc_hd__nand2_1 _270_ (.A(_021_),
-    .B(net19),
-    .Y(_124_));
- sky130_fd_sc_hd__a21oi_1 _271_ (.A1(_015_),
-    .A2(_121_),
-    .B1(\silence[7] ),
-    .Y(_125_));
- sky130_fd_sc_hd__a21oi_1 _272_ (.A1(_121_),
+ sky130_fd_sc_hd__o211a_1 _266_ (.A1(_122_),
+    .A2(_123_),
+    .B1(_013_),
+    .C1(_103_),
+    .X(_124_));
+ sky130_fd_sc_hd__and3_1 _267_ (.A(_019_),
+    .B(_052_),
+    .C(_090_),
+    .X(_125_));
+ sky130_fd_sc_hd__o21ai_2 _268_ (.A1(_122_),
+    .A2(_123_),
+    .B1(_103_),
+    .Y(_126_));
+ sky130_fd_sc_hd__o22a_1 _269_ (.A1(\silence[7] ),
     .A2(_124_),
     .B1(_125_),
-    .Y(_032_));
- sky130_fd_sc_hd__inv_1 _273_ (.A(\silence[6] ),
-    .Y(_126_));
- sky130_fd_sc_hd__nand3_1 _274_ (.A(_016_),
-    .B(net19),
-    .C(_121_),
-    .Y(_127_));
- sky130_fd_sc_hd__o21ai_0 _275_ (.A1(_126_),
-    .A2(_121_),
+    .B2(_126_),
+    .X(_031_));
+ sky130_fd_sc_hd__and3_1 _270_ (.A(_052_),
+    .B(_090_),
+    .C(_122_),
+    .X(_127_));
+ sky130_fd_sc_hd__a22o_1 _272_ (.A1(\silence[6] ),
+    .A2(_126_),
     .B1(_127_),
-    .Y(_033_));
- sky130_fd_sc_hd__nand3_1 _276_ (.A(_020_),
-    .B(net19),
-    .C(_121_),
-    .Y(_128_));
- sky130_fd_sc_hd__o21ai_1 _277_ (.A1(_017_),
-    .A2(_121_),
-    .B1(_128_),
-    .Y(_034_));
- sky130_fd_sc_hd__inv_1 _278_ (.A(\silence[4] ),
-    .Y(_129_));
- sky130_fd_sc_hd__nand3_1 _279_ (.A(_012_),
-    .B(net19),
-    .C(_121_),
-    .Y(_130_));
- sky130_fd_sc_hd__o21ai_1 _280_ (.A1(_129_),
-    .A2(_121_),
-    .B1(_130_),
-    .Y(_035_));
- sky130_fd_sc_hd__inv_1 _281_ (.A(\silence[3] ),
-    .Y(_131_));
- sky130_fd_sc_hd__nand3_1 _282_ (.A(_013_),
-    .B(net19),
-    .C(_121_),
-    .Y(_132_));
- sky130_fd_sc_hd__o21ai_1 _283_ (.A1(_131_),
-    .A2(_121_),
-    .B1(_132_),
-    .Y(_036_));
- sky130_fd_sc_hd__inv_1 _284_ (.A(\silence[2] ),
-    .Y(_133_));
- sky130_fd_sc_hd__nand3_1 _285_ (.A(_009_),
-    .B(net19),
-    .C(_121_),
-    .Y(_134_));
- sky130_fd_sc_hd__o21ai_1 _286_ (.A1(_133_),
-    .A2(_121_),
-    .B1(_134_),
-    .Y(_037_));
- sky130_fd_sc_hd__inv_1 _287_ (.A(\silence[1] ),
-    .Y(_135_));
- sky130_fd_sc_hd__nand3_1 _288_ (.A(_010_),
-    .B(net19),
-    .C(_121_),
-    .Y(_136_));
- sky130_fd_sc_hd__o21ai_1 _289_ (.A1(_135_),
-    .A2(_121_),
-    .B1(_136_),
-    .Y(_038_));
- sky130_fd_sc_hd__inv_1 _290_ (.A(\hold_sync[2] ),
-    .Y(_137_));
- sky130_fd_sc_hd__a31oi_1 _291_ (.A1(\hold_last[2] ),
-    .A2(_116_),
-    .A3(_117_),
-    .B1(\hold_value[2] ),
-    .Y(_138_));
- sky130_fd_sc_hd__o21ai_0 _292_ (.A1(\hold_last[2] ),
-    .A2(_118_),
-    .B1(\hold_value[2] ),
-    .Y(_139_));
- sky130_fd_sc_hd__o21ai_0 _293_ (.A1(_137_),
-    .A2(_138_),
-    .B1(_139_),
-    .Y(_039_));
- sky130_fd_sc_hd__nor2_1 _294_ (.A(_023_),
-    .B(_091_),
-    .Y(_140_));
- sky130_fd_sc_hd__mux2_1 _295_ (.A0(\silence[8] ),
-    .A1(_140_),
-    .S(_121_),
-    .X(_040_));
- sky130_fd_sc_hd__nand2_1 _296_ (.A(net19),
+    .B2(_014_),
+    .X(_032_));
+ sky130_fd_sc_hd__a22o_1 _273_ (.A1(\silence[5] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_018_),
+    .X(_033_));
+ sky130_fd_sc_hd__a22o_1 _274_ (.A1(\silence[4] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_010_),
+    .X(_034_));
+ sky130_fd_sc_hd__a22o_1 _275_ (.A1(\silence[3] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_011_),
+    .X(_035_));
+ sky130_fd_sc_hd__a22o_1 _276_ (.A1(\silence[2] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_007_),
+    .X(_036_));
+ sky130_fd_sc_hd__nand2_1 _277_ (.A(\hold_last[2] ),
     .B(_121_),
-    .Y(_141_));
- sky130_fd_sc_hd__mux2i_1 _297_ (.A0(_141_),
-    .A1(_121_),
+    .Y(_129_));
+ sky130_fd_sc_hd__o21ai_0 _278_ (.A1(_136_),
+    .A2(_121_),
+    .B1(_129_),
+    .Y(_037_));
+ sky130_fd_sc_hd__inv_1 _279_ (.A(_021_),
+    .Y(_130_));
+ sky130_fd_sc_hd__a22o_1 _280_ (.A1(\silence[8] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_130_),
+    .X(_038_));
+ sky130_fd_sc_hd__a22o_1 _281_ (.A1(\silence[1] ),
+    .A2(_126_),
+    .B1(_127_),
+    .B2(_008_),
+    .X(_039_));
+ sky130_fd_sc_hd__mux2_2 _282_ (.A0(_127_),
+    .A1(_126_),
     .S(\silence[0] ),
-    .Y(_041_));
- sky130_fd_sc_hd__inv_1 _298_ (.A(\phase[3] ),
-    .Y(_024_));
- sky130_fd_sc_hd__ha_1 _299_ (.A(\phase[2] ),
-    .B(_007_),
-    .COUT(_150_),
-    .SUM(_008_));
- sky130_fd_sc_hd__ha_1 _300_ (.A(\silence[2] ),
-    .B(_151_),
-    .COUT(_152_),
-    .SUM(_009_));
- sky130_fd_sc_hd__ha_1 _301_ (.A(\silence[0] ),
+    .X(_040_));
+ sky130_fd_sc_hd__ha_1 _283_ (.A(\silence[2] ),
+    .B(_141_),
+    .COUT(_142_),
+    .SUM(_007_));
+ sky130_fd_sc_hd__ha_1 _284_ (.A(\silence[0] ),
     .B(\silence[1] ),
-    .COUT(_151_),
+    .COUT(_141_),
+    .SUM(_008_));
+ sky130_fd_sc_hd__ha_1 _285_ (.A(\silence[4] ),
+    .B(_143_),
+    .COUT(_009_),
     .SUM(_010_));
- sky130_fd_sc_hd__ha_1 _302_ (.A(\silence[4] ),
-    .B(_153_),
-    .COUT(_011_),
-    .SUM(_012_));
- sky130_fd_sc_hd__ha_1 _303_ (.A(\silence[3] ),
-    .B(_152_),
-    .COUT(_153_),
-    .SUM(_013_));
- sky130_fd_sc_hd__ha_1 _304_ (.A(\silence[6] ),
-    .B(_014_),
-    .COUT(_015_),
-    .SUM(_016_));
- sky130_fd_sc_hd__ha_1 _305_ (.A(_017_),
-    .B(_018_),
-    .COUT(_019_),
-    .SUM(_020_));
- sky130_fd_sc_hd__ha_1 _306_ (.A(\silence[5] ),
-    .B(_011_),
-    .COUT(_014_),
-    .SUM(_154_));
- sky130_fd_sc_hd__ha_1 _307_ (.A(\silence[8] ),
-    .B(_021_),
-    .COUT(_022_),
-    .SUM(_023_));
- sky130_fd_sc_hd__ha_1 _308_ (.A(_024_),
-    .B(_150_),
+ sky130_fd_sc_hd__ha_1 _286_ (.A(\silence[3] ),
+    .B(_142_),
+    .COUT(_143_),
+    .SUM(_011_));
+ sky130_fd_sc_hd__ha_1 _287_ (.A(\silence[6] ),
+    .B(_012_),
+    .COUT(_013_),
+    .SUM(_014_));
+ sky130_fd_sc_hd__ha_1 _288_ (.A(_015_),
+    .B(_016_),
+    .COUT(_017_),
+    .SUM(_018_));
+ sky130_fd_sc_hd__ha_1 _289_ (.A(\silence[5] ),
+    .B(_009_),
+    .COUT(_012_),
+    .SUM(_144_));
+ sky130_fd_sc_hd__ha_1 _290_ (.A(\silence[8] ),
+    .B(_019_),
+    .COUT(_020_),
+    .SUM(_021_));
+ sky130_fd_sc_hd__ha_1 _291_ (.A(_022_),
+    .B(_145_),
+    .COUT(_023_),
+    .SUM(_024_));
+ sky130_fd_sc_hd__ha_1 _292_ (.A(\phase[3] ),
+    .B(_145_),
     .COUT(_025_),
+    .SUM(_146_));
+ sky130_fd_sc_hd__ha_1 _293_ (.A(\phase[2] ),
+    .B(_147_),
+    .COUT(_145_),
     .SUM(_026_));
- sky130_fd_sc_hd__ha_1 _309_ (.A(\phase[3] ),
-    .B(_150_),
-    .COUT(_027_),
-    .SUM(_155_));
- sky130_fd_sc_hd__ha_1 _310_ (.A(\phase[0] ),
+ sky130_fd_sc_hd__ha_1 _294_ (.A(\phase[0] ),
     .B(\phase[1] ),
-    .COUT(_007_),
-    .SUM(_028_));
+    .COUT(_147_),
+    .SUM(_027_));
  sky130_fd_sc_hd__dfstp_1 \capture_clear$_DFF_PN1_  (.D(_001_),
     .Q(capture_clear),
     .SET_B(reset_n),
-    .CLK(clknet_2_2__leaf_CLK));
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__clkbuf_1 clkbuf_0_CLK (.A(CLK),
     .X(clknet_0_CLK));
  sky130_fd_sc_hd__clkbuf_1 \clkbuf_0_CMP[0]  (.A(CMP[0]),
@@ -839,69 +821,73 @@ module virlo_ctrl (ARMED,
     .X(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \edge_meta$_DFF_PN0_  (.D(_002_),
     .Q(edge_meta),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_0__leaf_CLK));
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \edge_seen$_DFF_PN0_  (.D(_003_),
     .Q(edge_seen),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_2__leaf_CLK));
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfrtn_1 \fall_hit[0]$_DFF_NP0_  (.D(net),
     .Q(\fall_hit[0] ),
-    .RESET_B(_029_),
+    .RESET_B(_028_),
     .CLK_N(clknet_1_1__leaf_CMP[0]));
  sky130_fd_sc_hd__conb_1 \fall_hit[0]$_DFF_NP0__1  (.HI(net));
  sky130_fd_sc_hd__dfrtn_1 \fall_hit[1]$_DFF_NP0_  (.D(net1),
     .Q(\fall_hit[1] ),
-    .RESET_B(_029_),
-    .CLK_N(clknet_1_0__leaf_CMP[1]));
+    .RESET_B(_028_),
+    .CLK_N(clknet_1_1__leaf_CMP[1]));
  sky130_fd_sc_hd__conb_1 \fall_hit[1]$_DFF_NP0__2  (.HI(net1));
+ sky130_fd_sc_hd__dlygate4sd3_1 hold20 (.A(reset_n),
+    .X(net18));
+ sky130_fd_sc_hd__dlygate4sd3_1 hold21 (.A(reset_n),
+    .X(net19));
  sky130_fd_sc_hd__dfrtp_1 \hold_last[0]$_DFF_PN0_  (.D(\hold_sync[0] ),
     .Q(\hold_last[0] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_last[1]$_DFF_PN0_  (.D(\hold_sync[1] ),
     .Q(\hold_last[1] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_last[2]$_DFF_PN0_  (.D(\hold_sync[2] ),
     .Q(\hold_last[2] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_meta[0]$_DFF_PN0_  (.D(net7),
     .Q(\hold_meta[0] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_meta[1]$_DFF_PN0_  (.D(net8),
     .Q(\hold_meta[1] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_meta[2]$_DFF_PN0_  (.D(net9),
     .Q(\hold_meta[2] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_sync[0]$_DFF_PN0_  (.D(\hold_meta[0] ),
     .Q(\hold_sync[0] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_sync[1]$_DFF_PN0_  (.D(\hold_meta[1] ),
     .Q(\hold_sync[1] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \hold_sync[2]$_DFF_PN0_  (.D(\hold_meta[2] ),
     .Q(\hold_sync[2] ),
-    .RESET_B(net20),
+    .RESET_B(net18),
     .CLK(clknet_2_0__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \hold_value[0]$_DFFE_PN0P_  (.D(_031_),
+ sky130_fd_sc_hd__dfrtp_1 \hold_value[0]$_DFFE_PN0P_  (.D(_030_),
     .Q(\hold_value[0] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_2__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \hold_value[1]$_DFFE_PN0P_  (.D(_030_),
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \hold_value[1]$_DFFE_PN0P_  (.D(_029_),
     .Q(\hold_value[1] ),
-    .RESET_B(net20),
+    .RESET_B(net17),
     .CLK(clknet_2_0__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \hold_value[2]$_DFFE_PN0P_  (.D(_039_),
+ sky130_fd_sc_hd__dfrtp_1 \hold_value[2]$_DFFE_PN0P_  (.D(_037_),
     .Q(\hold_value[2] ),
-    .RESET_B(net20),
+    .RESET_B(net17),
     .CLK(clknet_2_0__leaf_CLK));
  sky130_fd_sc_hd__clkdlybuf4s15_1 input10 (.A(HOLD[2]),
     .X(net9));
@@ -927,97 +913,91 @@ module virlo_ctrl (ARMED,
     .X(WUP));
  sky130_fd_sc_hd__dfrtp_1 \phase[0]$_DFF_PN0_  (.D(\phase_next[0] ),
     .Q(\phase[0] ),
-    .RESET_B(reset_n),
+    .RESET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \phase[1]$_DFF_PN0_  (.D(\phase_next[1] ),
     .Q(\phase[1] ),
-    .RESET_B(reset_n),
+    .RESET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \phase[2]$_DFF_PN0_  (.D(\phase_next[2] ),
     .Q(\phase[2] ),
-    .RESET_B(reset_n),
+    .RESET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \phase[3]$_DFF_PN0_  (.D(\phase_next[3] ),
     .Q(\phase[3] ),
-    .RESET_B(reset_n),
+    .RESET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \phase[4]$_DFF_PN0_  (.D(\phase_next[4] ),
     .Q(\phase[4] ),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_2__leaf_CLK));
+    .RESET_B(net17),
+    .CLK(clknet_2_3__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \phase[5]$_DFF_PN0_  (.D(\phase_next[5] ),
     .Q(\phase[5] ),
-    .RESET_B(reset_n),
+    .RESET_B(net17),
     .CLK(clknet_2_3__leaf_CLK));
- sky130_fd_sc_hd__buf_2 place20 (.A(_104_),
-    .X(net18));
- sky130_fd_sc_hd__buf_2 place21 (.A(_123_),
-    .X(net19));
- sky130_fd_sc_hd__buf_2 place22 (.A(reset_n),
-    .X(net20));
- sky130_fd_sc_hd__buf_2 place23 (.A(net11),
-    .X(net21));
+ sky130_fd_sc_hd__buf_2 place19 (.A(reset_n),
+    .X(net17));
  sky130_fd_sc_hd__dfrtp_1 \reset_meta_n$_DFF_PN0_  (.D(net2),
     .Q(reset_meta_n),
     .RESET_B(reset_request_n),
-    .CLK(clknet_2_0__leaf_CLK));
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__conb_1 \reset_meta_n$_DFF_PN0__3  (.HI(net2));
  sky130_fd_sc_hd__dfrtp_2 \reset_n$_DFF_PN0_  (.D(reset_meta_n),
     .Q(reset_n),
     .RESET_B(reset_request_n),
-    .CLK(clknet_2_0__leaf_CLK));
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \rise_hit[0]$_DFF_PP0_  (.D(net3),
     .Q(\rise_hit[0] ),
-    .RESET_B(_029_),
+    .RESET_B(_028_),
     .CLK(clknet_1_0__leaf_CMP[0]));
  sky130_fd_sc_hd__conb_1 \rise_hit[0]$_DFF_PP0__4  (.HI(net3));
  sky130_fd_sc_hd__dfrtp_1 \rise_hit[1]$_DFF_PP0_  (.D(net4),
     .Q(\rise_hit[1] ),
-    .RESET_B(_029_),
-    .CLK(clknet_1_1__leaf_CMP[1]));
+    .RESET_B(_028_),
+    .CLK(clknet_1_0__leaf_CMP[1]));
  sky130_fd_sc_hd__conb_1 \rise_hit[1]$_DFF_PP0__5  (.HI(net4));
- sky130_fd_sc_hd__dfrtp_1 \silence[0]$_DFFE_PN0P_  (.D(_041_),
+ sky130_fd_sc_hd__dfrtp_1 \silence[0]$_DFFE_PN0P_  (.D(_040_),
     .Q(\silence[0] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[1]$_DFFE_PN0P_  (.D(_038_),
+    .RESET_B(net17),
+    .CLK(clknet_2_0__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[1]$_DFFE_PN0P_  (.D(_039_),
     .Q(\silence[1] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[2]$_DFFE_PN0P_  (.D(_037_),
+    .RESET_B(net17),
+    .CLK(clknet_2_0__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[2]$_DFFE_PN0P_  (.D(_036_),
     .Q(\silence[2] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[3]$_DFFE_PN0P_  (.D(_036_),
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[3]$_DFFE_PN0P_  (.D(_035_),
     .Q(\silence[3] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[4]$_DFFE_PN0P_  (.D(_035_),
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[4]$_DFFE_PN0P_  (.D(_034_),
     .Q(\silence[4] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[5]$_DFFE_PN0P_  (.D(_034_),
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[5]$_DFFE_PN0P_  (.D(_033_),
     .Q(\silence[5] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[6]$_DFFE_PN0P_  (.D(_033_),
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[6]$_DFFE_PN0P_  (.D(_032_),
     .Q(\silence[6] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[7]$_DFFE_PN0P_  (.D(_032_),
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
+ sky130_fd_sc_hd__dfrtp_1 \silence[7]$_DFFE_PN0P_  (.D(_031_),
     .Q(\silence[7] ),
-    .RESET_B(net20),
+    .RESET_B(net17),
     .CLK(clknet_2_1__leaf_CLK));
- sky130_fd_sc_hd__dfrtp_1 \silence[8]$_DFFE_PN0P_  (.D(_040_),
+ sky130_fd_sc_hd__dfrtp_1 \silence[8]$_DFFE_PN0P_  (.D(_038_),
     .Q(\silence[8] ),
-    .RESET_B(net20),
-    .CLK(clknet_2_1__leaf_CLK));
+    .RESET_B(net17),
+    .CLK(clknet_2_2__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \state[0]$_DFF_PN0_  (.D(\state_next[0] ),
     .Q(\state[0] ),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_2__leaf_CLK));
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
  sky130_fd_sc_hd__dfrtp_1 \state[2]$_DFF_PN0_  (.D(\state_next[2] ),
     .Q(\state[2] ),
-    .RESET_B(reset_n),
-    .CLK(clknet_2_2__leaf_CLK));
+    .RESET_B(net19),
+    .CLK(clknet_2_1__leaf_CLK));
 endmodule

@@ -18,11 +18,10 @@ module virlo_ctrl (
     localparam int START_OA   = 34;
     localparam int START_AMP2 = 36;
     localparam int START_ARM  = 40;
-    localparam int RISE_OPEN  = 4;   // after WUP rise
-    localparam int FALL_SF    = 16;  // after WUP fall
-    localparam int FALL_OA    = 18;
-    localparam int FALL_AMP2  = 20;
-    localparam int FALL_OPEN  = 24;
+    localparam int MODE_SF    = 16;  // after each WUP edge, where the follower changes mode
+    localparam int MODE_OA    = 18;
+    localparam int MODE_AMP2  = 20;
+    localparam int MODE_OPEN  = 24;
 
     typedef enum logic [2:0] {
         STARTING,
@@ -133,7 +132,7 @@ module virlo_ctrl (
             end
 
             RISING: begin
-                if (phase_next == 6'(RISE_OPEN)) begin
+                if (phase_next == 6'(MODE_OPEN)) begin
                     state_next   = AWAKE;
                     phase_next   = '0;
                     silence_next = '0;
@@ -155,7 +154,7 @@ module virlo_ctrl (
             end
 
             FALLING: begin
-                if (phase_next == 6'(FALL_OPEN)) begin
+                if (phase_next == 6'(MODE_OPEN)) begin
                     state_next = LISTENING;
                     phase_next = '0;
                 end
@@ -224,15 +223,12 @@ module virlo_ctrl (
                     settle_oa   <= (phase_next < 6'(START_OA));
                     settle_amp2 <= (phase_next < 6'(START_AMP2));
                 end
-                RISING: begin
-                    settle_sf   <= 1'b0;
-                    settle_oa   <= 1'b1;
-                    settle_amp2 <= 1'b1;
-                end
-                FALLING: begin
-                    settle_sf   <= (phase_next < 6'(FALL_SF));
-                    settle_oa   <= (phase_next < 6'(FALL_OA));
-                    settle_amp2 <= (phase_next < 6'(FALL_AMP2));
+                // NORMAL steps the follower's gate charge onto MEMS at both
+                // edges of WUP, so both windows reset the whole path, front first.
+                RISING, FALLING: begin
+                    settle_sf   <= (phase_next < 6'(MODE_SF));
+                    settle_oa   <= (phase_next < 6'(MODE_OA));
+                    settle_amp2 <= (phase_next < 6'(MODE_AMP2));
                 end
                 default: begin
                     settle_sf   <= 1'b0;

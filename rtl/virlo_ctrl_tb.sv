@@ -23,6 +23,12 @@ module virlo_ctrl_tb;
     localparam int MODE_AWAKE  = 4;
     localparam int MODE_FALL   = 5;
 
+    // Settle windows after each WUP edge, in periods
+    localparam int WINDOW_SF   = 16;
+    localparam int WINDOW_OA   = 18;
+    localparam int WINDOW_AMP2 = 20;
+    localparam int WINDOW_OPEN = 24;
+
     // DUT
     logic       CLK = 1'b0;
     logic       EN = 1'b1;
@@ -94,11 +100,11 @@ module virlo_ctrl_tb;
         logic amp2;
         wake = (mode == MODE_RISE || mode == MODE_AWAKE);
         sf   = (mode == MODE_RESET) || (mode == MODE_START && age < 32)
-               || (mode == MODE_FALL && age < 16);
+               || ((mode == MODE_RISE || mode == MODE_FALL) && age < WINDOW_SF);
         oa   = (mode == MODE_RESET) || (mode == MODE_START && age < 34)
-               || (mode == MODE_RISE) || (mode == MODE_FALL && age < 18);
+               || ((mode == MODE_RISE || mode == MODE_FALL) && age < WINDOW_OA);
         amp2 = (mode == MODE_RESET) || (mode == MODE_START && age < 36)
-               || (mode == MODE_RISE) || (mode == MODE_FALL && age < 20);
+               || ((mode == MODE_RISE || mode == MODE_FALL) && age < WINDOW_AMP2);
         return {wake, model_armed, wake, sf, oa, amp2};
     endfunction
 
@@ -160,7 +166,7 @@ module virlo_ctrl_tb;
             end
             MODE_RISE: begin
                 age = age + 1;
-                if (age == 4) begin
+                if (age == WINDOW_OPEN) begin
                     mode  = MODE_AWAKE;
                     quiet = 0;
                 end
@@ -177,7 +183,7 @@ module virlo_ctrl_tb;
             end
             MODE_FALL: begin
                 age = age + 1;
-                if (age == 24) mode = MODE_LISTEN;
+                if (age == WINDOW_OPEN) mode = MODE_LISTEN;
             end
             default: ;
         endcase
@@ -429,7 +435,7 @@ module virlo_ctrl_tb;
 
     // One edge stepped by T/8 across a window edge. The first edge lands
     // T/16 after a clock edge n and raises WUP at edge n+3, so its window
-    // ends at n+7 and a quiet hold of L periods ends at n+7+L.
+    // ends at n+27 and a quiet hold of L periods ends at n+27+L.
     task automatic step_after_rise(int hold, int first_offset, int step_count, int code);
         for (int step = 0; step < step_count; step++) begin
             scenario = code + step;
@@ -451,7 +457,7 @@ module virlo_ctrl_tb;
             wait_listening();
             to_phase(SIXTEENTH);
             cmp_edge();
-            #(8.0 * PERIOD);
+            #((WINDOW_OPEN + 4) * PERIOD);
             cmp_edge();
             #(2.0 * PERIOD + step * EIGHTH);
             cmp_edge();
@@ -480,10 +486,10 @@ module virlo_ctrl_tb;
         int limit;
         for (int index = 0; index < 2; index++) begin
             limit = 2 << hold_values[index];
-            step_after_rise(hold_values[index], 4 + limit, 32, 1000 + 1000 * index);
+            step_after_rise(hold_values[index], WINDOW_OPEN + limit, 32, 1000 + 1000 * index);
             step_after_rise(hold_values[index], 1, 32, 1400 + 1000 * index);
-            step_after_rise(hold_values[index], 5, 32, 1100 + 1000 * index);
-            step_after_rise(hold_values[index], 29 + limit, 32, 1200 + 1000 * index);
+            step_after_rise(hold_values[index], WINDOW_OPEN + 1, 32, 1100 + 1000 * index);
+            step_after_rise(hold_values[index], 2 * WINDOW_OPEN + 1 + limit, 32, 1200 + 1000 * index);
             step_after_restart(hold_values[index], 1300 + 1000 * index);
         end
         step_after_restart(1, 3100);
@@ -514,7 +520,7 @@ module virlo_ctrl_tb;
         release dut.edge_meta;
         expect_that(WUP === 1'b1 && dut.state !== 3'bx, "WUP rises with the first stage unknown");
 
-        wait_cycles(3 + limit);
+        wait_cycles(WINDOW_OPEN - 1 + limit);
         #(SIXTEENTH);
         force dut.hit = 1'bx;
         force dut.edge_meta = 1'bx;
@@ -541,7 +547,7 @@ module virlo_ctrl_tb;
         to_phase(SIXTEENTH);
         cmp_edge();
 
-        wait_cycles(9);
+        wait_cycles(WINDOW_OPEN + 5);
         #(PERIOD - PERIOD / 32.0);
         HOLD = (HOLD & ~first_bits) | (target & first_bits);
         #(PERIOD / 16.0);

@@ -7,7 +7,11 @@ source follower, an open-loop amplifier (OA) whose gain is a ratio of transcondu
 a capacitive-feedback amplifier (AMP2) raise the tone by about 40 dB, and two
 continuous-time comparators with a trimmed offset
 turn every crossing of that offset into an edge. A SystemVerilog wake controller asserts
-WUP on the first edge and releases it after a programmable silence.
+WUP on the first edge and releases it after a programmable silence. NORMAL follows WUP and
+moves the follower between its low-power and normal modes, which steps the MEMS node through
+the follower's gate charge. At both edges of WUP the controller therefore closes all three
+settle switches and opens them front to back (SF, OA, AMP2) before it listens again, so the
+path has settled and WUP stays high for as long as sound lasts.
 
 ```
  MEMS ──┬──[SF]──SFOUT──┬─ (main channel, later)

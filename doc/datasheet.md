@@ -82,8 +82,10 @@ outside CI and recorded in doc/crossings.md.
   chain is open loop from the MEMS node to the comparators, whose inputs carry the tone at
   about 100 times its size. Any comparator edge starts a wake.
 - **Normal.** WUP and NORMAL rise together. The follower moves to its normal mode of a few
-  microamps for the main channel, the OA and AMP2 settle switches close for 4 clock periods to
-  absorb the mode step, and every new comparator edge restarts the silence count.
+  microamps for the main channel. Its gate charge steps the MEMS node, so all three settle
+  switches close as they do at a fall and open in stages (SF, OA, AMP2) within 20 clock
+  periods. Every comparator edge after the window restarts the silence count, and WUP stays
+  high for as long as sound lasts.
 - **Hold.** WUP and NORMAL fall when the silence count reaches 2^(HOLD+1) periods, that is 2
   periods (61 us) at HOLD = 0 up to 256 periods (7.8 ms) at HOLD = 7. HOLD is compared every
   cycle, so a change acts at once.
@@ -101,14 +103,14 @@ is released on a clock edge.
 
 ```
 EN          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-SETTLE_SF   ____/‾‾‾‾‾‾‾‾‾‾\_______________________________________________/‾‾‾‾‾‾\_____
-SETTLE_OA   ____/‾‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾\______________________/‾‾‾‾‾‾‾\____
-SETTLE_AMP2 ____/‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾\______________________/‾‾‾‾‾‾‾‾\___
-ARMED       _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-tone        ________________________________/\/\/\/\/\/\___________________________________
-WUP         _____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
-                |release  |32 |34 |36 |40         |<3 T  |4 T|   silence    |16 T, staged |24 T
-                                                          |   2^(HOLD+1) T  |
+SETTLE_SF   ____/‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾\________________________/‾‾‾‾\_______
+SETTLE_OA   ____/‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾‾\_______________________/‾‾‾‾‾\______
+SETTLE_AMP2 ____/‾‾‾‾‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾\______________________/‾‾‾‾‾‾\_____
+ARMED       _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+tone        ______________________________/\/\/\/\/\/\/\/\/\/\/\/\___________________________
+WUP         ___________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________
+                |release  |32 |34 |36 |40      |<3 T|16, 18, 20|24 T|silence|16, 18, 20  |24 T
+                                                                    |2^(HOLD+1) T|
 ```
 
 | Event | Action |
@@ -116,10 +118,10 @@ WUP         _____________________________________/‾‾‾‾‾‾‾‾‾‾
 | reset released | all settle switches close for 32 T, then open at 32 T (SF), 34 T (OA) and 36 T (AMP2) |
 | 40 T after release | capture enabled, ARMED rises (1.28 ms after EN at every corner, chain bench) |
 | comparator edge | captured by a flop on that edge, then a two-flop synchroniser; WUP rises within 3 T |
-| WUP rises | NORMAL rises, SETTLE_OA and SETTLE_AMP2 close for 4 T, the silence count starts after that window |
+| WUP rises | NORMAL rises, all switches close and open at 16 T (SF), 18 T (OA) and 20 T (AMP2), capture and the silence count restart 24 T after the rise |
 | each captured edge while WUP is high | the silence count restarts |
 | silence count at 2^(HOLD+1) T | WUP and NORMAL fall |
-| WUP falls | all switches close for 16 T, open in stages as at reset, capture is enabled 24 T after the fall |
+| WUP falls | NORMAL falls, all switches close and open at 16 T, 18 T and 20 T as at the rise, capture is enabled 24 T after the fall |
 
 After the fall, no WUP comes in silence for 4.8 ms at the shortest hold at every corner, and
 a 1 mV tone that is on while the switches open still wakes the part within 0.53 ms (chain and
