@@ -179,3 +179,10 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the trim bench's bracket guesses were set before the trip bench's bias was mended, so each threshold took four to six trials where two or three would do, and the model bench swept every code at 27 C as well as at the corner.
 - Fix: each threshold is searched outwards from a predicted peak (two trials when the prediction is within 0.5 dB), and the model sweeps at 27 C only the codes that its search tries. The trim runs fell from 15 to 21 trials (run of 9098574) to 10 to 17, and the run of a294a06 took 70.3 CPU-minutes.
 - Run: `.ci/run` on clean clones of 90a6d41, 9098574 (90.5 CPU-minutes) and a294a06 (2026-12-23).
+
+## WUP fell in the middle of continuous sound
+
+- Seen: in copies of the chain decks of the signed-off design at the tester's code, a continuous 1 mV, 1 kHz tone from 4 ms at HOLD = 5 raised WUP at 4.19 ms, dropped it at 12.43 ms and raised it again at 13.59 ms (tt). WUP fell at 12.33 ms at ff, at 18.3 ms with HOLD = 7, and twice for a tone at twice the threshold. No bench played sound for longer than 3 ms, so every row passed.
+- Cause: NORMAL's rise moves the follower's gate charge and kicks MEMS by about +21 mV. Only the OA and AMP2 switches closed at the rise, for 4 T, so the MEMS pseudo-resistor relaxed the kick at about -48 uV/ms, and the chain turned that into a drift of AP - AN that outran the tone's margin. With NORMAL tied low the same tone kept WUP high.
+- Fix: the controller treats WUP's rise as it treats the fall. All three settle switches close with NORMAL and open at 16 T (SF), 18 T (OA) and 20 T (AMP2), and capture and the silence count restart at 24 T. The sustain bench plays 20 ms tones at 1 mV and at twice the corner's trimmed threshold, and WUP now stays high through both and falls 2.07 ms after each ends (tt).
+- Run: the failing figures are from the design review's reruns on the signed-off design. The fixed ones are from `signoff sim signoff/virlo.toml sustain --corner tt` on commit c9e95a6 (2026-12-23, OA and AMP2 extracted, rest schematic).
