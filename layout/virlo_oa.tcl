@@ -9,30 +9,35 @@ drc off
 
 source [file join [file dirname [info script]] rows.tcl]
 
-# LANES AND RISERS
-# A lane is a metal2 strip across a row; a riser is a metal3 column in the channel on the
-# left, one for each net that leaves a row. The VSS riser carries on down beside the
-# capacitor array. The gates and the outputs are kept at opposite ends of every lane stack
-# and of the channel, because their coupling is multiplied by the OA's gain.
-set risers {GA GB VSS VDD VFOOT VTOP VTC VX VCMFB VBN VBP VCM SW_OA SW_OAB OUTN OUTP}
-foreach net $risers { set riserx($net) [expr {100 + [lsearch $risers $net] * 200}] }
+# HALVES, LANES AND RISERS
+# Half A (GA, OUTN) is drawn on the left and half B on the right. The gates and the
+# outputs are kept at opposite ends of every lane stack and of each channel, because their
+# coupling is multiplied by the OA's gain.
+halves {GA GB OUTN OUTP IN REF VS10 VS11 VS20 VS21}
+set switches {SW_OA SW_OAB}
+set lanes {GA VDD VFOOT VTOP VTC VX VCMFB VD VS10 VS20 VBN VBP VCM SW_OA SW_OAB VSS OUTN}
+set channel {VSS GA VDD VFOOT VTOP VTC VX VCMFB VBN VBP VCM VSS SW_OA VSS SW_OAB VSS OUTN}
 
 # ROWS
+# Each row mirrors about the axis. The switches sit at the ends next to their antenna
+# diodes, the inverters are common-centroid, and the shared CMFB devices are central.
 set rows {
     {120 {
-        {MF nfet_01v8 2 1 1 {VSS VFOOT} VCMFB VSS}
-        {MDX nfet_01v8 0.5 4 1 {VX VSS} VX VSS}
-        {MDY nfet_01v8 0.5 4 1 {VSS VCMFB} VCMFB VSS}
         {MSAN nfet_01v8 0.42 0.15 1 {GA OUTN} SW_OA VSS}
-        {MSBN nfet_01v8 0.42 0.15 1 {OUTP GB} SW_OA VSS}
+        {DSAN diode 0.45 0.45 1 {} SW_OA VSS}
+        {MDA nfet_01v8_lvt 1 4 1 {OUTN VD} OUTN VSS}
         {MDS10 nfet_01v8 0.5 4 1 {VD VS10} VBN VSS}
         {MDS20 nfet_01v8 0.5 4 1 {VS10 VS20} VBN VSS}
         {MDS30 nfet_01v8 0.5 4 1 {VS20 VSS} VBN VSS}
+        {MDX nfet_01v8 0.5 4 1 {VX VSS} VX VSS}
+        {MF nfet_01v8 2 1 1 {VSS VFOOT} VCMFB VSS}
+        {MDY nfet_01v8 0.5 4 1 {VSS VCMFB} VCMFB VSS}
         {MDS31 nfet_01v8 0.5 4 1 {VSS VS21} VBN VSS}
         {MDS21 nfet_01v8 0.5 4 1 {VS21 VS11} VBN VSS}
         {MDS11 nfet_01v8 0.5 4 1 {VS11 VD} VBN VSS}
-        {MDA nfet_01v8_lvt 1 4 1 {OUTN VD} OUTN VSS}
         {MDB nfet_01v8_lvt 1 4 1 {VD OUTP} OUTP VSS}
+        {DSBN diode 0.45 0.45 1 {} SW_OA VSS}
+        {MSBN nfet_01v8 0.42 0.15 1 {OUTP GB} SW_OA VSS}
     }}
     {120 {
         {DNL nfet_01v8_lvt 8 2 2 {VSS VSS VSS} VSS VSS}
@@ -51,115 +56,139 @@ set rows {
         {DPR pfet_01v8_lvt 12 3 2 {VTOP VTOP VTOP} VTOP VTOP}
     }}
     {300 {
-        {MT pfet_01v8_lvt 0.5 4 16 {VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD} VBP VDD}
-        {MTC pfet_01v8_lvt 0.5 4 2 {VDD VTC VDD} VBP VDD}
         {MSAP pfet_01v8 0.42 0.15 1 {GA OUTN} SW_OAB VDD}
+        {DSAP diode 0.45 0.45 1 {} SW_OAB VSS}
+        {MTC0 pfet_01v8_lvt 0.5 4 1 {VDD VTC} VBP VDD}
+        {MT pfet_01v8_lvt 0.5 4 16 {VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD VTOP VDD} VBP VDD}
+        {MTC1 pfet_01v8_lvt 0.5 4 1 {VTC VDD} VBP VDD}
+        {DSBP diode 0.45 0.45 1 {} SW_OAB VSS}
         {MSBP pfet_01v8 0.42 0.15 1 {OUTP GB} SW_OAB VDD}
     }}
     {300 {
-        {MC1 pfet_01v8_lvt 1 2 1 {VTC VX} OUTP VTC}
-        {MC2 pfet_01v8_lvt 1 2 1 {VX VTC} OUTN VTC}
-        {MC3 pfet_01v8_lvt 1 2 1 {VTC VCMFB} VCM VTC}
-        {MC4 pfet_01v8_lvt 1 2 1 {VCMFB VTC} VCM VTC}
         {MRA1 pfet_01v8 0.5 2 1 {GA OUTN} GA OUTN}
         {MRA2 pfet_01v8 0.5 2 1 {OUTN GA} OUTN OUTN}
+        {MC2 pfet_01v8_lvt 1 2 1 {VX VTC} OUTN VTC}
+        {MC4 pfet_01v8_lvt 1 2 1 {VCMFB VTC} VCM VTC}
+        {MC3 pfet_01v8_lvt 1 2 1 {VTC VCMFB} VCM VTC}
+        {MC1 pfet_01v8_lvt 1 2 1 {VTC VX} OUTP VTC}
         {MRB2 pfet_01v8 0.5 2 1 {GB OUTP} OUTP OUTP}
         {MRB1 pfet_01v8 0.5 2 1 {OUTP GB} GB OUTP}
     }}
 }
 
-set highest [rows $rows 24500 4000]
-
 # CAPACITOR ARRAY
-# Four rows of four 0.98 pF units in common centroid (CA on A, CB on B), a dummy column at
-# each end. Top plates go up to metal5 straps, one for GA and one for GB in every row;
-# bottom plates go to metal3 tracks in the gaps, IN and REF in turn, so that every unit
-# reaches its track without crossing another.
-set pattern {{A B B A} {B A A B} {B A A B} {A B B A}}
-set pitchx 5072
-set pitchy 5480
-set xvss $riserx(VSS)
-set xin [expr {$xvss + 700}]
-set ax [expr {$xin + 700 + 2386 + 300}]
-set ay 3000
-set xref [expr {$ax + 5 * $pitchx + 2386 + 700}]
-set xvssr [expr {$xref + 700}]
+# Four rows of four 0.98 pF units in a checkerboard (CA on A, CB on B), which is common
+# centroid and mirrors onto itself with A and B swapped, and a dummy column at each end.
+# Top plates go to metal5 straps, GA above and GB below the middle of every row. Bottom
+# plates go to metal3 tracks in the gaps: IN units up to the lower track of the gap above,
+# REF units down to the upper track of the gap below.
+set pattern {{A B A B} {B A B A} {A B A B} {B A B A}}
+set pitchx 5200
+set pitchy 5800
+set axis [expr {3386 + 900 + 5 * $pitchx / 2}]
+proc column {c} { return [expr {$::axis + (2 * $c - 5) * $::pitchx / 2}] }
+set xin [expr {[column 0] - 3386}]
 set xga [expr {$xin + 350}]
-set xgb [expr {$xref - 350}]
+set xvss [expr {$xin - 700}]
+set xref [mirror $xin]
+set xgb [mirror $xga]
+set xvssr [mirror $xvss]
+set ay 3000
+proc gap {g} { return [expr {$::ay + $g * $::pitchy - $::pitchy / 2}] }
 
 for {set r 0} {$r < 4} {incr r} {
     set yc [expr {$ay + $r * $pitchy}]
+    set taps(A) {}
+    set taps(B) {}
     for {set c 0} {$c < 6} {incr c} {
-        set xc [expr {$ax + $c * $pitchx}]
+        set xc [column $c]
         mim C${r}${c} $xc $yc
         if {$c == 0 || $c == 5} {
             dummy $xc $yc [expr {$c == 0 ? $xvss : $xvssr}]
             continue
         }
         set kind [lindex $pattern $r [expr {$c - 1}]]
-        set strap [expr {$kind eq "A" ? $yc + 1000 : $yc - 1000}]
-        via 4 [expr {$xc - 146}] $strap
-        # A units take the gap below in even rows, B units the gap below in odd rows
-        set downward [expr {($kind eq "A") == ($r % 2 == 0)}]
-        if {$downward} {
-            rect metal3 [expr {$xc - 1000}] [expr {$yc - 2740}] [expr {$xc + 1000}] [expr {$yc - 2240}]
+        if {$kind eq "A"} {
+            lappend taps(A) [tap $xc [expr {$yc + 1000}]]
+            set track [expr {[gap [expr {$r + 1}]] - 250}]
+            rect metal3 [expr {$xc - 1000}] [expr {$yc + 2240}] [expr {$xc + 1000}] [expr {$track + 100}]
+            lappend reachin([expr {$r + 1}]) [expr {$xc + 1000}]
         } else {
-            rect metal3 [expr {$xc - 1000}] [expr {$yc + 2240}] [expr {$xc + 1000}] [expr {$yc + 2740}]
+            lappend taps(B) [tap $xc [expr {$yc - 1000}]]
+            set track [expr {[gap $r] + 250}]
+            rect metal3 [expr {$xc - 1000}] [expr {$track - 100}] [expr {$xc + 1000}] [expr {$yc - 2240}]
+            lappend reachref($r) [expr {$xc - 1000}]
         }
     }
     # metal5 straps across the row
-    rect metal5 [expr {$xga - 160}] [expr {$yc + 1000 - 160}] [expr {$ax + 4 * $pitchx}] [expr {$yc + 1000 + 160}]
-    rect metal5 [expr {$ax + $pitchx}] [expr {$yc - 1000 - 160}] [expr {$xgb + 160}] [expr {$yc - 1000 + 160}]
+    rect metal5 [expr {$xga - 160}] [expr {$yc + 1000 - 160}] [expr {[highest $taps(A)] + 160}] [expr {$yc + 1000 + 160}]
+    rect metal5 [expr {[lowest $taps(B)] - 160}] [expr {$yc - 1000 - 160}] [expr {$xgb + 160}] [expr {$yc - 1000 + 160}]
 }
 
-# Bottom plate tracks in the five gaps: IN, REF, IN, REF, IN
-for {set g 0} {$g < 5} {incr g} {
-    set yt [expr {$ay + $g * $pitchy - $pitchy / 2}]
-    if {$g % 2 == 0} {
-        rect metal3 [expr {$xin - 100}] [expr {$yt - 100}] [expr {$ax + 4 * $pitchx + 1000}] [expr {$yt + 100}]
-        via 3 $xin $yt
-    } else {
-        rect metal3 [expr {$ax + $pitchx - 1000}] [expr {$yt - 100}] [expr {$xref + 100}] [expr {$yt + 100}]
-        via 3 $xref $yt
-    }
+# Bottom plate tracks and their metal4 columns
+for {set g 1} {$g <= 4} {incr g} {
+    set yt [expr {[gap $g] - 250}]
+    rect metal3 [expr {$xin - 100}] [expr {$yt - 100}] [highest $reachin($g)] [expr {$yt + 100}]
+    via 3 $xin $yt
 }
-set ylow [expr {$ay - $pitchy / 2}]
-set yhigh [expr {$ay + 4 * $pitchy - $pitchy / 2}]
-rect metal4 [expr {$xin - 100}] [expr {$ylow - 100}] [expr {$xin + 100}] [expr {$yhigh + 100}]
-rect metal4 [expr {$xref - 100}] [expr {$ylow + $pitchy - 100}] [expr {$xref + 100}] [expr {$yhigh - $pitchy + 100}]
-
-# VSS columns on both sides, joined under the array
-set ybase [expr {$ylow - 800}]
-rect metal3 [expr {$xvssr - 100}] $ybase [expr {$xvssr + 100}] [expr {$ay + 3 * $pitchy + 1000}]
-rect metal3 [expr {$xvss - 100}] [expr {$ybase - 100}] [expr {$xvssr + 100}] [expr {$ybase + 100}]
-
-# GA and GB up to their risers
-set ytop [expr {$yhigh + 600}]
-rect metal5 [expr {$xga - 160}] [expr {$ay + 1000 - 160}] [expr {$xga + 160}] [expr {$ytop + 160}]
-rect metal5 [expr {$xga - 160}] [expr {$ytop - 160}] [expr {$riserx(GA) + 160}] [expr {$ytop + 160}]
-rect metal5 [expr {$xgb - 160}] [expr {$ay - 1000 - 160}] [expr {$xgb + 160}] [expr {$ytop + 900}]
-rect metal5 [expr {$riserx(GB) - 160}] [expr {$ytop + 900 - 320}] [expr {$xgb + 160}] [expr {$ytop + 900}]
-foreach {net yv} [list GA $ytop GB [expr {$ytop + 740}]] {
-    via 4 $riserx($net) $yv
-    via 3 $riserx($net) $yv
-    via 2 $riserx($net) $yv
+for {set g 0} {$g <= 3} {incr g} {
+    set yt [expr {[gap $g] + 250}]
+    rect metal3 [lowest $reachref($g)] [expr {$yt - 100}] [expr {$xref + 100}] [expr {$yt + 100}]
+    via 3 $xref $yt
 }
-set riserlow [expr {$ytop - 200}]
+set yinlow [expr {[gap 1] - 250}]
+set yinhigh [expr {[gap 4] - 250}]
+rect metal4 [expr {$xin - 100}] [expr {$yinlow - 100}] [expr {$xin + 100}] [expr {$yinhigh + 100}]
+rect metal4 [expr {$xref - 100}] [expr {[gap 0] + 250 - 100}] [expr {$xref + 100}] [expr {[gap 3] + 250 + 100}]
 
-# RISERS
-foreach net $risers {
-    set y1 [expr {$net eq "VSS" ? $ybase - 100 : $riserlow}]
-    rect metal3 [expr {$riserx($net) - 40}] $y1 [expr {$riserx($net) + 40}] [expr {$highest + 100}]
+# GA and GB columns at the outer edges, both from the lowest strap
+set ytop [expr {[gap 4] + 1100}]
+rect metal5 [expr {$xga - 160}] [expr {$ay - 1000 - 160}] [expr {$xga + 160}] [expr {$ytop + 160}]
+rect metal5 [expr {$xgb - 160}] [expr {$ay - 1000 - 160}] [expr {$xgb + 160}] [expr {$ytop + 160}]
+
+# VSS columns on both sides, joined under and over the array, so that the outer tracks of
+# IN and REF have the same neighbours
+set ybase [expr {[gap 0] - 500}]
+set ycap [expr {[gap 4] + 500}]
+set yjoin [expr {$ytop + 800}]
+rect metal3 [expr {$xvss - 100}] $ybase [expr {$xvss + 100}] [expr {$yjoin + 100}]
+rect metal3 [expr {$xvssr - 100}] $ybase [expr {$xvssr + 100}] [expr {$yjoin + 100}]
+foreach y [list $ybase $ycap] {
+    rect metal3 [expr {$xvss - 100}] [expr {$y - 100}] [expr {$xvssr + 100}] [expr {$y + 100}]
 }
 
-# PORTS
+# CHANNELS
+# Each channel stands just outside the widest row. GA and GB hop over on metal5 from their
+# columns, and a metal2 strap joins the array's VSS column to every VSS riser.
+set halfrow [measure $rows]
+channel $channel [expr {$axis - $halfrow - 400}]
+foreach net {GA GB} xcolumn [list $xga $xgb] {
+    set xr [lindex $risers($net) 0]
+    rect metal5 [expr {min($xcolumn, $xr) - 160}] [expr {$ytop - 160}] [expr {max($xcolumn, $xr) + 160}] [expr {$ytop + 160}]
+    via 4 $xr $ytop
+    via 3 $xr $ytop
+    reach $net $xr $ytop
+}
+rect metal2 [expr {$xvss - 50}] [expr {$yjoin - 50}] [expr {$xvssr + 50}] [expr {$yjoin + 50}]
+via 2 $xvss $yjoin
+via 2 $xvssr $yjoin
+foreach x $risers(VSS) {
+    via 2 $x $yjoin
+    reach VSS $x $yjoin
+}
+
+# DEVICES
+set highest [rows $rows [expr {$yjoin + 400}]]
+
+# RISERS AND PORTS
 set order {VDD VSS IN REF OUTP OUTN VBP VBN VCM SW_OA SW_OAB}
+risers [expr {$highest + 100}] $order
 foreach net $order {
     set number [expr {[lsearch $order $net] + 1}]
     switch $net {
-        IN { pin $net $number $xin $yhigh metal4 100 100 }
-        REF { pin $net $number $xref [expr {$yhigh - $pitchy}] metal4 100 100 }
-        default { pin $net $number $riserx($net) $highest metal3 40 100 }
+        IN { pin $net $number $xin $yinhigh metal4 100 100 }
+        REF { pin $net $number $xref [expr {[gap 3] + 250}] metal4 100 100 }
+        default { pin $net $number [lindex $risers($net) 0] [expr {$highest + 100}] metal3 40 100 }
     }
 }
 

@@ -257,6 +257,30 @@ C {lab_pin.sym} 1690 170 0 1 {name=l53 lab=VBN}
 C {lab_pin.sym} 1070 170 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1650 170 0 0 {name=l55 lab=VSS}
 T {one bias unit per sense pair} 1100 210 0 0 0.2 0.2 {}
+T {ANTENNA DIODES} -1420 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} -1380 330 0 0 {name=DSP model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N -1380 300 -1380 280 {lab=SW_AMP2}
+C {lab_pin.sym} -1380 280 0 0 {name=l80 lab=SW_AMP2}
+N -1380 360 -1380 380 {lab=VSS}
+C {lab_pin.sym} -1380 380 0 0 {name=l81 lab=VSS}
+C {sky130_fd_pr/diode.sym} -1260 330 0 0 {name=DSN model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N -1260 300 -1260 280 {lab=SW_AMP2}
+C {lab_pin.sym} -1260 280 0 0 {name=l82 lab=SW_AMP2}
+N -1260 360 -1260 380 {lab=VSS}
+C {lab_pin.sym} -1260 380 0 0 {name=l83 lab=VSS}
+C {sky130_fd_pr/diode.sym} -1140 330 0 0 {name=DSPB model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N -1140 300 -1140 280 {lab=SW_AMP2B}
+C {lab_pin.sym} -1140 280 0 0 {name=l84 lab=SW_AMP2B}
+N -1140 360 -1140 380 {lab=VSS}
+C {lab_pin.sym} -1140 380 0 0 {name=l85 lab=VSS}
+C {sky130_fd_pr/diode.sym} -1020 330 0 0 {name=DSNB model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N -1020 300 -1020 280 {lab=SW_AMP2B}
+C {lab_pin.sym} -1020 280 0 0 {name=l86 lab=SW_AMP2B}
+N -1020 360 -1020 380 {lab=VSS}
+C {lab_pin.sym} -1020 380 0 0 {name=l87 lab=VSS}
+T {one on each switch gate lane in each half: the lanes reach no diffusion in the block;
+0.45 x 0.45 um, the kit's smallest, clears the antenna check} -1420 400 0 0 0.2 0.2 {}
+
 T {one bias unit per sense pair} 1620 210 0 1 0.2 0.2 {}
 
 T {With outputs and inputs at VSS the pair and both stages are off and stay off.
@@ -292,3 +316,16 @@ C {lab_pin.sym} 20 720 0 0 {name=l69 lab=VSS}
 T {matches MKA} -10 630 0 1 0.2 0.2 {}
 T {matches MKSA; their mismatch leaves
 under 1 mV at the output} -10 750 0 1 0.2 0.2 {}
+
+C {sky130_fd_pr/diode.sym} -700 660 0 0 {name=DKA model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N -700 630 -700 610 {lab=SW_AMP2}
+C {lab_pin.sym} -700 610 0 0 {name=l88 lab=SW_AMP2}
+N -700 690 -700 710 {lab=VSS}
+C {lab_pin.sym} -700 710 0 0 {name=l89 lab=VSS}
+T {antenna diode} -760 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 180 660 0 0 {name=DKB model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N 180 630 180 610 {lab=SW_AMP2}
+C {lab_pin.sym} 180 610 0 0 {name=l90 lab=SW_AMP2}
+N 180 690 180 710 {lab=VSS}
+C {lab_pin.sym} 180 710 0 0 {name=l91 lab=VSS}
+T {matches DKA} 150 730 0 0 0.2 0.2 {}

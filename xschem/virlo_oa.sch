@@ -228,6 +228,32 @@ N 2660 210 2660 140 {lab=GB}
 N 2600 210 2570 210 {lab=OUTP}
 N 2570 210 2570 280 {lab=OUTP}
 
+T {ANTENNA DIODES A} 400 370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 460 450 0 0 {name=DSAN model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N 460 420 460 400 {lab=SW_OA}
+C {lab_pin.sym} 460 400 0 0 {name=l40 lab=SW_OA}
+N 460 480 460 500 {lab=VSS}
+C {lab_pin.sym} 460 500 0 0 {name=l41 lab=VSS}
+C {sky130_fd_pr/diode.sym} 640 450 0 0 {name=DSAP model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N 640 420 640 400 {lab=SW_OAB}
+C {lab_pin.sym} 640 400 0 0 {name=l42 lab=SW_OAB}
+N 640 480 640 500 {lab=VSS}
+C {lab_pin.sym} 640 500 0 0 {name=l43 lab=VSS}
+T {one on each switch gate lane: the lanes reach no diffusion in the block; 0.45 x 0.45 um, the kit's smallest, clears the antenna check} 400 520 0 0 0.2 0.2 {}
+
+T {ANTENNA DIODES B} 2100 370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 2140 450 0 0 {name=DSBP model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N 2140 420 2140 400 {lab=SW_OAB}
+C {lab_pin.sym} 2140 400 0 0 {name=l44 lab=SW_OAB}
+N 2140 480 2140 500 {lab=VSS}
+C {lab_pin.sym} 2140 500 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2320 450 0 0 {name=DSBN model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+N 2320 420 2320 400 {lab=SW_OA}
+C {lab_pin.sym} 2320 400 0 0 {name=l46 lab=SW_OA}
+N 2320 480 2320 500 {lab=VSS}
+C {lab_pin.sym} 2320 500 0 0 {name=l47 lab=VSS}
+T {matches A} 2100 520 0 0 0.2 0.2 {}
+
 T {COMMON-MODE FEEDBACK} 80 -660 0 0 0.3 0.3 {}
 T {outputs above VCM steer the tail to MDY, which raises the foot current} 80 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -600 0 0 {name=MTC[1:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
