@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := virlo_sf virlo_oa virlo_amp2 virlo_cmp virlo_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(filter-out rows,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out rows antenna,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
@@ -61,7 +61,7 @@ flow: synth
 	$(PYTHON) benches/flow.py
 
 # DRAWN BLOCKS
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.antenna)
 
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
@@ -69,6 +69,20 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@! grep -n "^Error" build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# signoff runs no antenna rules on an analog block, so Magic's own check runs here. Its
+# extraction writes .ext files, hence a scratch folder for each block.
+build/layout/%.antenna: build/layout/%.gds layout/antenna.tcl
+	@rm -rf build/antenna/$* $@
+	@mkdir -p build/antenna/$*
+	cd build/antenna/$* && LAYOUT=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl \
+	  < /dev/null > antenna.log 2>&1 || { tail -20 antenna.log; exit 1; }
+	@! grep -n "^Error" build/antenna/$*/antenna.log
+	@count=$$(sed -n 's/^antenna violations: \([0-9][0-9]*\)$$/\1/p' build/antenna/$*/antenna.log); \
+	  test -n "$$count" || { echo "$*: Magic gave no antenna count"; tail -20 build/antenna/$*/antenna.log; exit 1; }; \
+	  echo "$*: $$count antenna violations"; \
+	  test "$$count" -eq 0 || { grep "^Feedback #" build/antenna/$*/antenna.log | head; echo "$*: antenna check failed"; exit 1; }
+	@touch $@
 
 pex: layout netlists
 	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
