@@ -179,3 +179,17 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the trim bench's bracket guesses were set before the trip bench's bias was mended, so each threshold took four to six trials where two or three would do, and the model bench swept every code at 27 C as well as at the corner.
 - Fix: each threshold is searched outwards from a predicted peak (two trials when the prediction is within 0.5 dB), and the model sweeps at 27 C only the codes that its search tries. The trim runs fell from 15 to 21 trials (run of 9098574) to 10 to 17, and the run of a294a06 took 70.3 CPU-minutes.
 - Run: `.ci/run` on clean clones of 90a6d41, 9098574 (90.5 CPU-minutes) and a294a06 (2026-12-23).
+
+## OA and AMP2 halves extracted unequal
+
+- Seen: the extracted OA gave GB 641.7 fF against GA 604.0 fF (110.0 against 86.7 fF to VSS) and OUTN 103.6 against OUTP 87.8 fF, and AMP2 gave SN 417.6 against SP 381.4 fF. OUTN coupled 7.68 fF to SW_OAB where OUTP coupled 0.50 fF, and in AMP2 OUTP coupled 6.50 fF to SW_AMP2B where OUTN coupled 0.19 fF (the design review, RV-11). Magic's hierarchical DRC also flagged the 16 via 4 that stood on the OA's MIM contacts.
+- Cause: every net of a block climbed in one riser channel on the left, so the right half's top-plate net crossed the block on metal5, the right half's lanes ran longer than their partners, and each switch riser had an output beside it on one side only. Magic's techfile marks the MIM contact as not stackable.
+- Fix: each half has its own riser channel, the right one the mirror of the left with partner nets swapped. Rows and arrays are placed as mirror images about the block's axis (the OA's array is now a checkerboard, common centroid and its own mirror with CA and CB swapped), partner lanes get mirrored spans, a pair whose lanes overlap sits between VSS lanes, and every switch line has VSS lanes and risers on both sides. Risers start at their net's lowest lane, each via 4 lands on a tab beside its MIM contact, and AMP2's VBP pin is a short stub outside the channel. The totals of every pair now agree within 0.3%, and each output couples the same to each switch line (0.164 fF from OUTN and from OUTP to SW_OA, 0.190 fF to SW_AMP2B). The parts to VSS agree within 0.8%, except INN and INP (67.0 against 68.4 fF), whose top tracks are crossed by the X1 and X2 hops on different layers.
+- Run: `make pex` and `python3 doc/pairs.py` on the tree of commit e1d255b (doc/pairs.md), with `signoff run signoff/virlo_oa.toml` and `signoff run signoff/virlo_amp2.toml` ending SIGNOFF PASS on it (2026-12-23, extracted).
+
+## Antenna violations on the settle-switch gates
+
+- Seen: Magic's antenna check gave 33 markers in the OA and 58 in AMP2, all on the ten W 0.42, L 0.15 switch gates (the design review, RV-12). signoff runs no antenna rules on an analog block, so no check showed them.
+- Cause: the switch lines reach no diffusion inside either block, so their metal2 lanes and metal3 risers charge a minimum gate alone, and no level above can cure that.
+- Fix: a sky130_fd_pr__diode_pw2nd_05v5 of 0.45 x 0.45 um, the kit's smallest, on each switch lane in each half, in the schematic and the layout. One diode on a lane already clears it; the second keeps both halves alike. `make layout` runs the check on every block and fails on any marker. The diode cell leaves an extraction note ("Could not determine device boundary") in the same feedback list, so the script counts and clears the notes before the check. The planted fault tests/faults/oa_antenna_diodes.patch, which drops both diodes of the OA's SW_OA lane, gives 35 violations.
+- Run: `make layout` on the trees of commits f155a64 (before) and 12937bf (after), and the planted fault in a copy of 12937bf (2026-12-23).
