@@ -278,8 +278,10 @@ N -1020 300 -1020 280 {lab=SW_AMP2B}
 C {lab_pin.sym} -1020 280 0 0 {name=l86 lab=SW_AMP2B}
 N -1020 360 -1020 380 {lab=VSS}
 C {lab_pin.sym} -1020 380 0 0 {name=l87 lab=VSS}
-T {one on each switch gate lane in each half: the lanes reach no diffusion in the block;
-0.45 x 0.45 um, the kit's smallest, clears the antenna check} -1420 400 0 0 0.2 0.2 {}
+T {one on each switch gate lane in each half,
+since the lanes reach no diffusion in the block;
+0.45 x 0.45 um, the kit's smallest, clears
+the antenna check} -1420 400 0 0 0.2 0.2 {}
 
 T {one bias unit per sense pair} 1620 210 0 1 0.2 0.2 {}
 

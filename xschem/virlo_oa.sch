@@ -239,7 +239,10 @@ N 640 420 640 400 {lab=SW_OAB}
 C {lab_pin.sym} 640 400 0 0 {name=l42 lab=SW_OAB}
 N 640 480 640 500 {lab=VSS}
 C {lab_pin.sym} 640 500 0 0 {name=l43 lab=VSS}
-T {one on each switch gate lane: the lanes reach no diffusion in the block; 0.45 x 0.45 um, the kit's smallest, clears the antenna check} 400 520 0 0 0.2 0.2 {}
+T {one on each switch gate lane in each half,
+since the lanes reach no diffusion in the block;
+0.45 x 0.45 um, the kit's smallest, clears
+the antenna check} 400 520 0 0 0.2 0.2 {}
 
 T {ANTENNA DIODES B} 2100 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 2140 450 0 0 {name=DSBP model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
