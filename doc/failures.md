@@ -186,6 +186,7 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: NORMAL's rise moves the follower's gate charge and kicks MEMS by about +21 mV. Only the OA and AMP2 switches closed at the rise, for 4 T, so the MEMS pseudo-resistor relaxed the kick at about -48 uV/ms, and the chain turned that into a drift of AP - AN that outran the tone's margin. With NORMAL tied low the same tone kept WUP high.
 - Fix: the controller treats WUP's rise as it treats the fall. All three settle switches close with NORMAL and open at 16 T (SF), 18 T (OA) and 20 T (AMP2), and capture and the silence count restart at 24 T. The sustain bench plays 20 ms tones at 1 mV and at twice the corner's trimmed threshold, and WUP now stays high through both and falls 2.07 ms after each ends (tt).
 - Run: the failing figures are from the design review's reruns on the signed-off design. The fixed ones are from `signoff sim signoff/virlo.toml sustain --corner tt` on commit c9e95a6 (2026-12-23, OA and AMP2 extracted, rest schematic).
+
 ## OA and AMP2 halves extracted unequal
 
 - Seen: the extracted OA gave GB 641.7 fF against GA 604.0 fF (110.0 against 86.7 fF to VSS) and OUTN 103.6 against OUTP 87.8 fF, and AMP2 gave SN 417.6 against SP 381.4 fF. OUTN coupled 7.68 fF to SW_OAB where OUTP coupled 0.50 fF, and in AMP2 OUTP coupled 6.50 fF to SW_AMP2B where OUTN coupled 0.19 fF (the design review, RV-11). Magic's hierarchical DRC also flagged the 16 via 4 that stood on the OA's MIM contacts.
