@@ -31,6 +31,22 @@ xafe VDD VSS MEMS SFOUT IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 + SETTLE_SF SETTLE_OA SETTLE_AMP2 NORMAL BIAS_OK CMP1 CMP0 virlo_afe
 csfout SFOUT 0 200f
 
+* LEAKAGE NOISE ON MEMS
+* BSIM4 junctions and gmin make no noise in .noise. Each junction on MEMS gets a
+* 4kTG current into the node from a resistor that a 0 V source shorts, with G set
+* from the operating point below. MEMS sits on VB_SF, so the junctions are at zero
+* bias. G includes the gmin that ngspice adds to every junction, which reads a
+* little high but keeps the simulated node's conductance from being noiseless.
+rleak_mrb1 LEAK_MRB1 0 1e12
+vleak_mrb1 LEAK_MRB1 0 0
+fleak_mrb1 MEMS 0 vleak_mrb1 1
+rleak_mrb2 LEAK_MRB2 0 1e12
+vleak_mrb2 LEAK_MRB2 0 0
+fleak_mrb2 MEMS 0 vleak_mrb2 1
+rleak_msw LEAK_MSW 0 1e12
+vleak_msw LEAK_MSW 0 0
+fleak_msw MEMS 0 vleak_msw 1
+
 * The default gmin of 1e-12 would replace the pseudo-resistors at the floating
 * nodes. 1e-14 loses the operating point at ss 0 C with the comparators' long load
 * stacks. At 1e-13 the high-pass corners it sets stay under 0.2 Hz, far below the band.
@@ -44,6 +60,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* JUNCTIONS ON MEMS
+op
+let leak_xmrb1 = @m.xafe.xsf.xmrb1.msky130_fd_pr__pfet_01v8[gbd]
+let leak_xmrb2 = @m.xafe.xsf.xmrb2.msky130_fd_pr__pfet_01v8[gbs]
+let leak_xmsw = @m.xafe.xsf.xmsw.msky130_fd_pr__pfet_01v8_lvt[gbd]
+wrdata leakage.dat leak_xmrb1 leak_xmrb2 leak_xmsw
+let r_mrb1 = 1 / leak_xmrb1
+let r_mrb2 = 1 / leak_xmrb2
+let r_msw = 1 / leak_xmsw
+alter rleak_mrb1 = $&r_mrb1
+alter rleak_mrb2 = $&r_mrb2
+alter rleak_msw = $&r_msw
 
 * GAIN AT THE SETTLED POINT
 ac lin 141 600 2000

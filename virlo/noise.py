@@ -9,6 +9,10 @@ from .spice import SpiceError, read_table
 
 BLOCKS = {"xsf": "sf", "xoa": "oa", "xamp2": "amp2", "xcmp0": "cmp", "xcmp1": "cmp",
           "xbias": "bias", "xibias": "board"}
+LEAKAGE_PREFIX = "rleak_"  # the bench's noise sources for the junctions on MEMS
+LEAKAGE_SUFFIXES = ("_thermal", "_1overf")
+FOLLOWER = "virlo_sf"
+INPUT_NODE = "MEMS"
 GAIN_TOLERANCE = 0.01  # relative, AC gain against the gain inside the noise analysis
 BAND = (600.0, 2000.0)
 DENSITY_FREQUENCY = 1e3
@@ -63,6 +67,8 @@ def devices(names):
 
 def block_of(device):
     """Block that holds a device, from the instance names in its path."""
+    if device.lower().startswith(LEAKAGE_PREFIX):
+        return "leakage"
     for part in device.lower().split("."):
         if part in BLOCKS:
             return BLOCKS[part]
@@ -111,11 +117,68 @@ def read_spectra(path):
     lines = path.read_text().splitlines()
     header = lines[0].split() if lines else []
     sources = [name[len("onoise."):] for name in header if name.lower().startswith("onoise.")]
-    table = read_table(path, ["onoise_spectrum", "inoise_spectrum"] + [f"onoise.{name}" for name in sources])
+    leakage = [name[len("onoise_"):] for name in header
+               if name.lower().startswith("onoise_" + LEAKAGE_PREFIX)
+               and not name.lower().endswith(LEAKAGE_SUFFIXES)]
+    columns = [f"onoise.{name}" for name in sources] + [f"onoise_{name}" for name in leakage]
+    table = read_table(path, ["onoise_spectrum", "inoise_spectrum"] + columns)
     spectra = {name: table[f"onoise.{name}"] for name in devices(sources)}
+    spectra.update({name.lower(): table[f"onoise_{name}"] for name in leakage})
     if not spectra:
         raise SpiceError(f"{path} holds no device spectra")
     return table["time"], table["onoise_spectrum"], table["inoise_spectrum"], spectra
+
+
+def junctions_on(netlist, cell=FOLLOWER, node=INPUT_NODE):
+    """Transistors of a cell with a drain or source on a node, from a SPICE netlist."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    inside, seen, found = False, False, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm" and len(words) > 5 and "fet" in words[5].lower():
+            if node.lower() in (words[1].lower(), words[3].lower()):
+                found.append(keyword)
+    if not seen:
+        raise ValueError(f"the netlist holds no cell {cell}")
+    if not found:
+        raise ValueError(f"no transistor of {cell} has a junction on {node}")
+    return found
+
+
+def read_leakage(path):
+    """Conductance in S of each junction on MEMS, as the bench took it from the operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no leakage file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2 or len(lines[0].split()) != len(lines[1].split()):
+        raise SpiceError(f"{path} is not one row under its names")
+    values = dict(zip(lines[0].split()[1:], lines[1].split()[1:]))
+    return {name[len("leak_"):].lower(): float(value) for name, value in values.items()
+            if name.lower().startswith("leak_")}
+
+
+def check_leakage(junctions, conductances, spectra):
+    """Every junction on MEMS needs a conductance from the operating point and a noise source."""
+    for device in junctions:
+        conductance = conductances.get(device)
+        if conductance is None:
+            raise ValueError(f"the bench took no conductance for {device} on {INPUT_NODE}")
+        if not 0 < conductance < 1e-6:
+            raise ValueError(f"{device} conducts {conductance:.3g} S on {INPUT_NODE}, not a leakage")
+        if LEAKAGE_PREFIX + device[1:] not in spectra:
+            raise ValueError(f"{device} on {INPUT_NODE} has no noise source in the bench")
 
 
 def check_band(frequencies, band=BAND):
@@ -160,14 +223,24 @@ def main():
     check_operating_point(log.read_text(errors="replace"))
     gain = read_table(folder / "gain.dat", ["gain_mems", "gain_source"])
     frequencies, output, source_referred, spectra = read_spectra(folder / "spectrum.dat")
+    netlist = folder / "cells.spice"
+    if not netlist.exists():
+        raise SpiceError(f"no netlist {netlist}")
+    junctions = junctions_on(netlist.read_text(errors="replace"))
+    conductances = read_leakage(folder / "leakage.dat")
+    check_leakage(junctions, conductances, spectra)
     if len(gain["time"]) != len(frequencies) or any(
             abs(a / b - 1) > 1e-6 for a, b in zip(gain["time"], frequencies)):
         raise SpiceError("the gain and noise grids differ")
     result = analyse(frequencies, output, source_referred, spectra, gain["gain_mems"], gain["gain_source"])
+    leakage_power = sum(integrate(frequencies, [(d / g) ** 2 for d, g in zip(density, gain["gain_mems"])])
+                        for name, density in spectra.items() if block_of(name) == "leakage")
 
     print(f"vn_uvrms = {result['vn'] * 1e6:.4g}")
     for block, share in sorted(result["shares"].items()):
         print(f"share_{block}_pct = {share * 100:.3g}")
+    print(f"vn_leakage_uvrms = {math.sqrt(leakage_power) * 1e6:.4g}")
+    print(f"leakage_ps = {sum(conductances[device] for device in junctions) * 1e12:.4g}")
     print(f"vn_1khz_nv = {result['density'] * 1e9:.4g}")
     for block, density in sorted(result["block_density"].items()):
         print(f"vn_1khz_{block}_nv = {density * 1e9:.3g}")

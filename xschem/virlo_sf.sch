@@ -11,6 +11,7 @@ T {MEMS BIAS} -1100 10 0 0 0.3 0.3 {}
 T {WIRE LOADS} -1100 500 0 0 0.3 0.3 {}
 T {not connected in this cell} -1060 -848 0 0 0.2 0.2 {}
 T {not connected in this cell} -1060 -808 0 0 0.2 0.2 {}
+T {not connected in this cell} -1060 -768 0 0 0.2 0.2 {}
 C {iopin.sym} -1100 -600 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1100 400 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1100 60 0 0 {name=p3 lab=MEMS}
@@ -114,29 +115,26 @@ C {lab_pin.sym} 400 -220 0 1 {name=l22 lab=VDD}
 T {low-power source, four
 units a level, 4x reference
 stack for 100 nA} 430 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=MNU L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-N 720 -510 720 -600 {lab=VDD}
-C {lab_pin.sym} 680 -480 0 0 {name=l23 lab=NP}
-C {lab_pin.sym} 720 -480 0 1 {name=l24 lab=VDD}
-T {minimum switch, parks VNP
-at VDD when asleep} 750 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -260 2 1 {name=MNS L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-N 720 -230 720 -160 {lab=VREF}
-C {lab_pin.sym} 720 -160 0 1 {name=l25 lab=VREF}
-C {lab_pin.sym} 680 -260 0 0 {name=l26 lab=NPB}
-C {lab_pin.sym} 720 -260 0 1 {name=l27 lab=VDD}
-T {minimum switch, VNP to
-VREF in normal mode} 750 -225 0 0 0.2 0.2 {}
-N 720 -450 720 -370 {lab=VNP}
-N 720 -370 720 -290 {lab=VNP}
-N 720 -370 920 -370 {lab=VNP}
-C {lab_wire.sym} 820 -370 0 0 {name=l28 lab=VNP}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -500 0 0 {name=MNE L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+N 960 -530 960 -600 {lab=VDD}
+N 960 -470 960 -400 {lab=NS}
+C {lab_pin.sym} 920 -500 0 0 {name=l23 lab=NPB}
+C {lab_pin.sym} 960 -500 0 1 {name=l24 lab=VDD}
+C {lab_wire.sym} 960 -435 0 1 {name=l25 lab=NS}
+T {mode switch at the source; L = 0.5
+keeps its leakage into SFOUT near
+3 nA at ff 70 C, W = 4 drops about
+15 mV at 5 uA. A switch on MNP's gate
+could not pass VREF (0.35 V) at ss} 990 -545 0 0 0.2 0.2 {}
+N 720 -370 920 -370 {lab=VREF}
+N 720 -370 720 -160 {lab=VREF}
+C {lab_pin.sym} 720 -160 0 1 {name=l26 lab=VREF}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -370 0 0 {name=MNP L=2 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-N 960 -400 960 -600 {lab=VDD}
 N 960 -340 960 -60 {lab=SFOUT}
 C {lab_pin.sym} 960 -370 0 1 {name=l29 lab=VDD}
-T {normal-mode source,
-about 4.9 uA at VREF} 990 -330 0 0 0.2 0.2 {}
+T {normal-mode source, about
+4.9 uA at VREF; gate held
+on the reference in both modes} 990 -330 0 0 0.2 0.2 {}
 N 400 -60 960 -60 {lab=SFOUT}
 N 960 -60 1100 -60 {lab=SFOUT}
 
