@@ -35,18 +35,18 @@ T {one unit, 25 nA} 2730 -860 0 0 0.2 0.2 {}
 T {NMOS Vgs, about
 0.55 V at tt} 2730 -520 0 0 0.2 0.2 {}
 T {wire-load estimate} 3050 -530 0 0 0.2 0.2 {}
-T {four equal diodes give VDD/2;
+T {four equal diodes sense VDD/2;
 own wells, bulk at source} 130 90 0 0 0.2 0.2 {}
 T {second diode of the string,
 same size as MC1} 130 210 0 0 0.2 0.2 {}
 T {third diode of the string,
 same size as MC1} 130 330 0 0 0.2 0.2 {}
-T {long L keeps the string
-current at a few nA} 130 450 0 0 0.2 0.2 {}
+T {L = 20: the string only
+feeds a gate, 1.7 nA at tt} 130 450 0 0 0.2 0.2 {}
 T {opens the string
 when disabled} 130 590 0 0 0.2 0.2 {}
-T {VCM decoupling,
-about 0.8 pF} 540 400 0 0 0.2 0.2 {}
+T {VCM decoupling, about 0.8 pF,
+sets the buffer's one pole} 730 400 0 0 0.2 0.2 {}
 T {25 nA pulls OKX up
 once VBP is valid} 1130 140 0 0 0.2 0.2 {}
 T {about 12 nA against it, so OKX
@@ -190,15 +190,15 @@ N 20 160 20 190 {lab=C1}
 N 20 220 40 220 {lab=C1}
 N 40 220 40 160 {lab=C1}
 N 40 160 20 160 {lab=C1}
-N -20 220 -40 220 {lab=VCM}
-N -40 220 -40 265 {lab=VCM}
-N -40 265 20 265 {lab=VCM}
-N 20 250 20 265 {lab=VCM}
-N 20 265 20 280 {lab=VCM}
-N 20 280 20 310 {lab=VCM}
-N 20 340 40 340 {lab=VCM}
-N 40 340 40 280 {lab=VCM}
-N 40 280 20 280 {lab=VCM}
+N -20 220 -40 220 {lab=VSENSE}
+N -40 220 -40 265 {lab=VSENSE}
+N -40 265 20 265 {lab=VSENSE}
+N 20 250 20 265 {lab=VSENSE}
+N 20 265 20 280 {lab=VSENSE}
+N 20 280 20 310 {lab=VSENSE}
+N 20 340 40 340 {lab=VSENSE}
+N 40 340 40 280 {lab=VSENSE}
+N 40 280 20 280 {lab=VSENSE}
 N -20 340 -40 340 {lab=C3}
 N -40 340 -40 385 {lab=C3}
 N -40 385 20 385 {lab=C3}
@@ -216,10 +216,28 @@ N 20 505 20 570 {lab=C4}
 N 20 630 20 720 {lab=VSS}
 N 20 600 40 600 {lab=VSS}
 N 40 600 40 720 {lab=VSS}
-N 20 265 500 265 {lab=VCM}
-N 500 265 500 300 {lab=VCM}
-N 500 360 500 720 {lab=VSS}
-N 500 265 600 265 {lab=VCM}
+N 20 265 300 265 {lab=VSENSE}
+N 300 265 300 280 {lab=VSENSE}
+N 300 280 320 280 {lab=VSENSE}
+N 360 0 360 90 {lab=VDD}
+N 540 0 540 90 {lab=VDD}
+N 400 120 500 120 {lab=VX}
+N 450 120 450 180 {lab=VX}
+N 450 180 360 180 {lab=VX}
+N 360 150 360 250 {lab=VX}
+N 540 150 540 250 {lab=VCM}
+N 360 310 360 400 {lab=TAIL_CM}
+N 540 310 540 400 {lab=TAIL_CM}
+N 360 400 540 400 {lab=TAIL_CM}
+N 450 400 450 450 {lab=TAIL_CM}
+N 450 510 450 720 {lab=VSS}
+N 540 200 620 200 {lab=VCM}
+N 620 200 620 280 {lab=VCM}
+N 620 280 580 280 {lab=VCM}
+N 620 200 700 200 {lab=VCM}
+N 700 200 700 300 {lab=VCM}
+N 700 360 700 720 {lab=VSS}
+N 700 200 760 200 {lab=VCM}
 N 1020 0 1020 120 {lab=VDD}
 N 1020 150 1040 150 {lab=VDD}
 N 1040 150 1040 0 {lab=VDD}
@@ -433,14 +451,38 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -850 0 0 {name=MVS L=4 W=0.5 nf=1 ad=0.1
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=MVD L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {capa.sym} 2950 -520 0 0 {name=Cw_VB_SF m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3050 -600 0 1 {name=l18 sig_type=std_logic lab=VB_SF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MC1 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MC2 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=MC3 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MC4 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MC1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MC2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=MC3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MC4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCEN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 600 0 0 {name=l19 sig_type=std_logic lab=EN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 330 0 0 {name=CCD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 265 0 1 {name=l20 sig_type=std_logic lab=VCM}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 120 0 1 {name=MCL1 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 120 0 0 {name=MCL2 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 360 120 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 120 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 340 280 0 0 {name=MCIP L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 1 {name=MCIN L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 280 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 280 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 430 480 0 0 {name=MCT L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 410 480 0 0 {name=l46 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 450 480 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 450 180 0 0 {name=l48 sig_type=std_logic lab=VX}
+C {lab_wire.sym} 450 400 0 0 {name=l49 sig_type=std_logic lab=TAIL_CM}
+C {lab_wire.sym} 200 265 0 0 {name=l50 sig_type=std_logic lab=VSENSE}
+T {VCM buffer: VBN-biased follower
+of the sense string, so the drive
+current follows IBIAS} 300 -80 0 0 0.2 0.2 {}
+T {mirror load,
+one VBP-size unit} 560 40 0 0 0.2 0.2 {}
+T {input pair, W 1 L 4
+for a few mV of offset} 560 320 0 0 0.2 0.2 {}
+T {tail, one VBN unit at L = 16,
+about 8 nA; off with VBN
+when disabled} 470 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 330 0 0 {name=CCD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 760 200 0 1 {name=l20 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=MOKP L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 980 150 0 0 {name=l21 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MOKN L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
