@@ -23,17 +23,19 @@ T {holds VBN low
 when disabled} 1130 -520 0 0 0.2 0.2 {}
 T {wire-load estimate,
 VBN spans the macro} 1420 -540 0 0 0.2 0.2 {}
-T {PMOS diode, 4 units;
+T {PMOS diode, 3 units;
 lvt for headroom at 1.62 V} 1830 -870 0 0 0.2 0.2 {}
-T {100 nA copy into
-the PMOS diode} 1830 -520 0 0 0.2 0.2 {}
+T {75 nA copy into the PMOS diode;
+three units keep 25 nA a unit and
+leave 25 nA for the follower} 1830 -520 0 0 0.2 0.2 {}
 T {holds VBP high
 when disabled} 2180 -870 0 0 0.2 0.2 {}
 T {wire-load estimate,
 VBP spans the macro} 2400 -540 0 0 0.2 0.2 {}
-T {one unit, 25 nA} 2730 -860 0 0 0.2 0.2 {}
-T {NMOS Vgs, about
-0.55 V at tt} 2730 -520 0 0 0.2 0.2 {}
+T {half a unit (L = 8), about
+12 nA; VB_SF is static} 2730 -860 0 0 0.2 0.2 {}
+T {NMOS Vgs, about 0.55 V
+at tt; L = 8 as MVS} 2730 -520 0 0 0.2 0.2 {}
 T {wire-load estimate} 3050 -530 0 0 0.2 0.2 {}
 T {four equal diodes sense VDD/2;
 own wells, bulk at source} 130 90 0 0 0.2 0.2 {}
@@ -49,8 +51,9 @@ T {VCM decoupling, about 0.8 pF,
 sets the buffer's one pole} 730 400 0 0 0.2 0.2 {}
 T {25 nA pulls OKX up
 once VBP is valid} 1130 140 0 0 0.2 0.2 {}
-T {about 12 nA against it, so OKX
-rises only with both mirrors alive} 1120 490 0 0 0.2 0.2 {}
+T {about 6 nA against it, so OKX
+rises only with both mirrors alive;
+L = 16 halves its standing current} 1120 490 0 0 0.2 0.2 {}
 T {clears OKX while
 disabled} 1520 490 0 0 0.2 0.2 {}
 T {about 0.2 pF, delays
@@ -441,14 +444,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MPDN L=0.5 W=0.42 nf=1 ad=0.1
 C {lab_pin.sym} 980 -500 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {capa.sym} 1320 -520 0 0 {name=Cw_VBN m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_wire.sym} 1480 -650 0 0 {name=l15 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=MSN[3:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -850 0 0 {name=MDP[3:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=MSN[2:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -850 0 0 {name=MDP[2:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 -850 0 0 {name=MPUP L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2030 -850 0 0 {name=l16 sig_type=std_logic lab=EN}
 C {capa.sym} 2300 -520 0 0 {name=Cw_VBP m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_wire.sym} 2420 -680 0 0 {name=l17 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -850 0 0 {name=MVS L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=MVD L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -850 0 0 {name=MVS L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=MVD L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {capa.sym} 2950 -520 0 0 {name=Cw_VB_SF m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3050 -600 0 1 {name=l18 sig_type=std_logic lab=VB_SF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MC1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
@@ -485,7 +488,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 330 0 0 {name=CCD model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 760 200 0 1 {name=l20 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=MOKP L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 980 150 0 0 {name=l21 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MOKN L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MOKN L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 500 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MOKR L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 500 0 0 {name=l23 sig_type=std_logic lab=ENB}

@@ -26,31 +26,45 @@ C {ipin.sym} -1100 -680 0 0 {name=p11 lab=SW_SFB}
 N -1100 -600 960 -600 {lab=VDD}
 N -1100 400 400 400 {lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} -920 -520 0 0 {name=MR1 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -920 -420 0 0 {name=MR2 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -920 -320 0 0 {name=MR3 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -920 -220 0 0 {name=MR4 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-N -900 -550 -900 -600 {lab=VDD}
-N -900 -490 -900 -450 {lab=RS1}
-N -900 -390 -900 -350 {lab=RS2}
-N -900 -290 -900 -250 {lab=RS3}
-N -900 -190 -900 -100 {lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -560 0 0 {name=MR1 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -490 0 0 {name=MR2 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -420 0 0 {name=MR3 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -350 0 0 {name=MR4 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -280 0 0 {name=MR5 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -210 0 0 {name=MR6 L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+N -900 -590 -900 -600 {lab=VDD}
+N -900 -530 -900 -520 {lab=RS1}
+N -900 -460 -900 -450 {lab=RS2}
+N -900 -390 -900 -380 {lab=RS3}
+N -900 -320 -900 -310 {lab=RS4}
+N -900 -250 -900 -240 {lab=RS5}
+N -900 -180 -900 -100 {lab=VREF}
 N -900 -100 -900 -70 {lab=VREF}
-C {lab_wire.sym} -900 -470 0 0 {name=l1 lab=RS1}
-C {lab_wire.sym} -900 -370 0 0 {name=l2 lab=RS2}
-C {lab_wire.sym} -900 -270 0 0 {name=l3 lab=RS3}
-N -940 -520 -980 -520 {lab=VREF}
+C {lab_wire.sym} -900 -525 0 0 {name=l1 lab=RS1}
+C {lab_wire.sym} -900 -455 0 0 {name=l2 lab=RS2}
+C {lab_wire.sym} -900 -385 0 0 {name=l3 lab=RS3}
+C {lab_wire.sym} -900 -315 0 0 {name=l4 lab=RS4}
+C {lab_wire.sym} -900 -245 0 0 {name=l5 lab=RS5}
+N -940 -560 -980 -560 {lab=VREF}
+N -940 -490 -980 -490 {lab=VREF}
 N -940 -420 -980 -420 {lab=VREF}
-N -940 -320 -980 -320 {lab=VREF}
-N -940 -220 -980 -220 {lab=VREF}
-N -980 -520 -980 -100 {lab=VREF}
+N -940 -350 -980 -350 {lab=VREF}
+N -940 -280 -980 -280 {lab=VREF}
+N -940 -210 -980 -210 {lab=VREF}
+N -980 -560 -980 -100 {lab=VREF}
 N -980 -100 -900 -100 {lab=VREF}
-C {lab_pin.sym} -900 -520 0 1 {name=l4 lab=VDD}
-C {lab_pin.sym} -900 -420 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} -900 -320 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} -900 -220 0 1 {name=l7 lab=VDD}
-T {MR1 to MR4: reference
-stack, long L for low gm/I} -1000 -420 0 1 0.2 0.2 {}
+C {lab_pin.sym} -900 -560 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} -900 -490 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} -900 -420 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} -900 -350 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -900 -280 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} -900 -210 0 1 {name=l52 lab=VDD}
+T {MR1 to MR6: reference stack;
+six levels of L = 16 put VREF
+near 0.28 V at ss, which gives
+the source stack the largest
+overdrive, and so the lowest
+noise current, that MNB allows} -1000 -480 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -920 -40 0 0 {name=MNB L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 N -1040 -40 -940 -40 {lab=VBN}
 N -900 -10 -900 10 {lab=VSS}
@@ -91,30 +105,37 @@ PMOS in the VREF well so that no
 junction leaks off VREF_F and the
 source current holds still} 90 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 380 -520 0 0 {name=MLP1[3:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -420 0 0 {name=MLP2[3:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -320 0 0 {name=MLP3[3:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -220 0 0 {name=MLP4[3:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-N 400 -550 400 -600 {lab=VDD}
-N 400 -490 400 -450 {lab=LS1}
-N 400 -390 400 -350 {lab=LS2}
-N 400 -290 400 -250 {lab=LS3}
-N 400 -190 400 -60 {lab=SFOUT}
-C {lab_wire.sym} 400 -470 0 0 {name=l16 lab=LS1}
-C {lab_wire.sym} 400 -370 0 0 {name=l17 lab=LS2}
-C {lab_wire.sym} 400 -270 0 0 {name=l18 lab=LS3}
-N 360 -520 300 -520 {lab=VREF_F}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -560 0 0 {name=MLP1[4:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -490 0 0 {name=MLP2[4:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -420 0 0 {name=MLP3[4:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -350 0 0 {name=MLP4[4:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -280 0 0 {name=MLP5[4:0] L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+N 400 -590 400 -600 {lab=VDD}
+N 400 -530 400 -520 {lab=LS1}
+N 400 -460 400 -450 {lab=LS2}
+N 400 -390 400 -380 {lab=LS3}
+N 400 -320 400 -310 {lab=LS4}
+N 400 -250 400 -60 {lab=SFOUT}
+C {lab_wire.sym} 400 -525 0 0 {name=l16 lab=LS1}
+C {lab_wire.sym} 400 -455 0 0 {name=l17 lab=LS2}
+C {lab_wire.sym} 400 -385 0 0 {name=l18 lab=LS3}
+C {lab_wire.sym} 400 -315 0 0 {name=l53 lab=LS4}
+N 360 -560 300 -560 {lab=VREF_F}
+N 360 -490 300 -490 {lab=VREF_F}
 N 360 -420 300 -420 {lab=VREF_F}
-N 360 -320 300 -320 {lab=VREF_F}
-N 360 -220 300 -220 {lab=VREF_F}
-N 300 -520 300 -220 {lab=VREF_F}
-C {lab_pin.sym} 400 -520 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 400 -420 0 1 {name=l20 lab=VDD}
-C {lab_pin.sym} 400 -320 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 400 -220 0 1 {name=l22 lab=VDD}
-T {low-power source, four
-units a level, 4x reference
-stack for 100 nA} 430 -170 0 0 0.2 0.2 {}
+N 360 -350 300 -350 {lab=VREF_F}
+N 360 -280 300 -280 {lab=VREF_F}
+N 300 -560 300 -280 {lab=VREF_F}
+C {lab_pin.sym} 400 -560 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 400 -490 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 400 -420 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 400 -350 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 400 -280 0 1 {name=l54 lab=VDD}
+T {low-power source, five units
+a level and five levels against
+the six-level reference, 150 nA;
+the follower's thermal noise
+falls with its current} 430 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -500 0 0 {name=MNE L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 960 -530 960 -600 {lab=VDD}
 N 960 -470 960 -400 {lab=NS}
