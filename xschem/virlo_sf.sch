@@ -150,7 +150,7 @@ could not pass VREF (0.35 V) at ss} 990 -545 0 0 0.2 0.2 {}
 N 720 -370 920 -370 {lab=VREF}
 N 720 -370 720 -160 {lab=VREF}
 C {lab_pin.sym} 720 -160 0 1 {name=l26 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -370 0 0 {name=MNP L=2 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -370 0 0 {name=MNP L=2 W=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 960 -340 960 -60 {lab=SFOUT}
 C {lab_pin.sym} 960 -370 0 1 {name=l29 lab=VDD}
 T {normal-mode source, about
