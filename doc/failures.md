@@ -179,3 +179,35 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the trim bench's bracket guesses were set before the trip bench's bias was mended, so each threshold took four to six trials where two or three would do, and the model bench swept every code at 27 C as well as at the corner.
 - Fix: each threshold is searched outwards from a predicted peak (two trials when the prediction is within 0.5 dB), and the model sweeps at 27 C only the codes that its search tries. The trim runs fell from 15 to 21 trials (run of 9098574) to 10 to 17, and the run of a294a06 took 70.3 CPU-minutes.
 - Run: `.ci/run` on clean clones of 90a6d41, 9098574 (90.5 CPU-minutes) and a294a06 (2026-12-23).
+
+## Follower's normal-mode switch could not pass VREF when cold
+
+- Seen: the design review (RV-10) found that at ss, 0 C, 1.62 V the normal-mode source MNP carried 0.41 uA 30 us after NORMAL rose and 3.2 uA after 2 ms, where tt and ff settle within 10 us. The new normal-mode bench (benches/sfmode.sp) gave the old follower a ratio of 0.66 at the ss_cold crossing, 2.23 uA at 16 clock periods after the rise against 3.36 uA at 2 ms.
+- Cause: MNS, a minimum PMOS with its gate at 0 V, had to pass VREF onto MNP's gate. VREF is 0.35 V at ss, under the switch's threshold, so MNP's gate crept down on leakage.
+- Fix: MNP's gate sits on VREF in both modes and a PMOS from VDD (MNE, W 4, L 0.5, gated by NPB) switches its source. NP is no longer used inside the follower. The bench reads a ratio of 1.000 at tt, ss, ff and at all four crossings. MNE leaks about 3 nA into SFOUT at ff, 70 C while asleep, and nothing measurable at tt.
+- Run: `signoff sim benches/crossings.toml sfmode --corner ss_cold --samples 0` with the old and the new follower, on the tree that became commit 37e7ef0 (2026-12-23, schematic, OA and AMP2 extracted).
+
+## VCM string current followed the supply
+
+- Seen: the design review's lesser points list the VCM string at 0.12 nA at ss, 0 C, 1.62 V (a 250 Mohm node) and 55 nA at ff, 70 C, 1.98 V.
+- Cause: four diodes in series across the supply set their own current, which is an exponential of VDD/4 and of the threshold.
+- Fix: the string now only senses VDD/2 (L 20, one gate as its load), and a five-transistor buffer with a VBN tail (L 16, 7.4 to 8.8 nA) drives VCM and CCD. VCM sits 2.7 to 6.9 mV above VDD/2 at tt, ss, ff and at ff, 70 C, 1.62 V and ss, 0 C, 1.98 V. With EN low the tail is off with VBN and MCEN opens the string.
+- Still open: the sense string itself still follows the supply, 0.03 nA at ss and 21 nA at ff, 70 C, 1.98 V. A diode string fed from a VBP or VBN mirror did not stay near VDD/2. Its voltage is a sum of thresholds, which rise at ss and 0 C where VDD/2 falls, and we saw it move 0.2 to 0.5 V from VDD/2 over the same corners.
+- Run: operating points of the bias block with the board's IBIAS mirror at those five corners (ngspice with the kit's corner files), and `signoff sim signoff/virlo.toml split` at tt, ss and ff, on the tree that became commit f09253d (2026-12-23, schematic).
+
+## Noise margin at ff lost once the MEMS junctions were counted
+
+- Seen: ngspice's junctions and gmin make no noise, so the noise bench now adds a 4kTG source for each junction on MEMS, its G taken from the operating point (MRB1 and MRB2 0.574 pS each, MSW 0.397 pS at ff, gmin included). The leakage alone gives 0.71 uVrms at ff, and the input noise read 4.81 uVrms at ff and 4.93 at the ff_hot_low crossing, against the budget's 4.5.
+- Cause: besides the leakage, the follower gave 56% of the noise power at ff (MF's channel about 40%, the MLP source stack about 10%) and the OA 37%. The MLP stack at 100 nA ran at a small overdrive, so its noise current was about a quarter of MF's.
+- Attempt 1, MF's geometry at 100 nA (ff, ff_hot_low in uVrms): L 1 gave 4.98 and 5.10, W 320 gave 5.01 and 5.14, W 220 gave 4.87 and 4.99, L 0.35 gave 4.82 and 4.94, W 100 gave 4.80 and 4.91. W 160, L 0.5 stays, because its flicker share (7%) does not pay for more gate.
+- Attempt 2, the follower at 125 nA: wider source units gave 4.69 and 4.80, a five-level reference 4.56 and 4.66, a six-level reference with a six-level source of five units 4.53 and 4.63. The source's noise falls with its overdrive, but 125 nA is not enough.
+- Attempt 3, the follower at 150 nA: a six-level reference and a five-level source of five units gave 4.37 and 4.47. VREF is then 0.28 V at ss, about the lowest that MNB allows (seven levels, 0.25 V, gave 4.35 and 4.45).
+- Fix: attempt 3, with MNP narrowed to W 3.4 so that the normal-mode current stays near 4.9 uA on the lower VREF. The 50 nA comes from the VBP copy (three units instead of four, same current a unit), VB_SF at half current (L 8) and the bias-good pull-down at L 16. The follower draws 180 nA at tt (was 130) and the macro 1.484 uA asleep.
+- Run: attempts 1 and 2 on copies of the noise bench's run folders at ff and ff_hot_low with the follower's netlist edited, rerun in ngspice with signoff's start-up file and read by virlo/noise.py; attempt 3 with `signoff sim signoff/virlo.toml noise --corner ff` and `signoff sim benches/crossings.toml noise --corner ff_hot_low --samples 0` on the tree that became commit da7ac61 (2026-12-23, OA and AMP2 extracted).
+
+## Trip bench mismatch sample above its ramp after the bias change
+
+- Seen: after the bias block changed, mismatch sample 5 of `signoff sim signoff/virlo.toml trip --corner tt` gave no trip point at codes 14 and 15, so trim_step_mismatch and trim_monotonic_mismatch had no value. The nominal trip points did not move (code 15 at 84.8 mV against 85.5 mV before).
+- Cause: the comparator's DAC scale spread (pending row trim_dac_scale_spread) against the bench's 120 mV ramp. Any change of the bias block's device list redraws every later mismatch sample, and the five samples at tt on commit f155a64 already reached 118.8 mV at code 15. The same bench with four VBP units restored also lost sample 5, with other figures in every sample. A copy of sample 5's deck with the ramp raised to 180 mV read code 15 at 142.8 mV and a 1.64 dB step from code 14, so this sample misses the 1.6 dB limit too. At ff, two of five samples lose codes 14 and 15 on commit f155a64 as on this tree.
+- Fix: none in the bias block. The trip bench's ramp and the DAC's spread belong to the comparator.
+- Run: `signoff sim signoff/virlo.toml trip --corner tt` and `--corner ff` on this tree and on an export of commit f155a64, and sample 5's deck rerun in ngspice with the ramp raised (2026-12-23, schematic).
