@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists rtl synth routed chain trim noise logic flow idle startup gain trip stab model split \
+.PHONY: all netlists rtl synth routed chain trim noise logic flow idle startup gain trip stab model split sustain sfmode \
         layout pex falsewake crossings figures tables test check clean
 
 all: netlists rtl synth layout
@@ -51,7 +51,7 @@ routed:
 	$(PYTHON) benches/flow.py --write-routed flow/virlo_ctrl_routed.v
 
 # BENCHES AT ONE CORNER
-chain trim noise idle startup gain trip stab model split: all
+chain trim noise idle startup gain trip stab model split sustain sfmode: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: rtl
@@ -89,7 +89,7 @@ pex: layout netlists
 
 # CROSSINGS
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := gain stab noise trip startup
+CROSSING_BENCHES := gain stab noise trip startup sfmode
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
