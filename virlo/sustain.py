@@ -119,7 +119,7 @@ def main():
     steps = release_steps(data, quiet)
     if len(steps) < 3:
         raise SpiceError(f"{len(steps)} switch releases in silence, expected at least the 3 after enable")
-    figures["release_step_mv"] = max(abs(step) for step in steps) * 1e3
+    figures["release_step_uv"] = max(abs(step) for step in steps) * 1e6
     figures["code"] = code
     figures["thr_uv"] = threshold * 1e6
     figures["second_peak_uv"] = peaks[1] * 1e6
