@@ -15,6 +15,7 @@ from .spice import ROOT, SpiceError, figures, read_table, run
 CLOCK_PERIOD = 1 / 32768
 TONE_HZ = 1e3
 ENABLE_AT = 10e-6
+POWER_RAMP = 5e-6
 EDGE = 20e-9
 SIGNALS = ["wup", "armed", "mems", "cmp0", "cmp1"]
 TRIM_TEMP, TRIM_VDD, TRIM_PEAK = 27.0, 1.8, 300e-6
@@ -81,7 +82,8 @@ def pin(name, source):
 
 
 def pwl_bits(name, bits, schedule, vdd):
-    """PWL sources for a bus from a list of (time, value) steps."""
+    """PWL sources for a bus from a list of (time, value) steps, the first taken at the end of the
+    supply ramp; every later step must come after it."""
     lines = []
     for bit in range(bits):
         points = []
@@ -89,7 +91,7 @@ def pwl_bits(name, bits, schedule, vdd):
         for time, value in schedule:
             new = vdd if (value >> bit) & 1 else 0.0
             if level is None:
-                points.append(f"0 {new:g}")
+                points.append(f"0 0 {POWER_RAMP:.9g} {new:g}")
             elif new != level:
                 points.append(f"{time:.9g} {level:g} {time + EDGE:.9g} {new:g}")
             level = new
@@ -97,20 +99,47 @@ def pwl_bits(name, bits, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake=False, probes=()):
-    """probes are extra (name, node) pairs written beside SIGNALS."""
+# POWER-UP START
+# Every transient starts with VDD, IBIAS and the pins at 0 V and ramps them up with EN low, so
+# the operating point at time 0 is the trivial one. A start from the operating point with EN
+# low left the nodes that float there (the AMP2 outputs and the nodes behind them) wherever
+# ngspice's source stepping put them, and one part woke in silence at one code only (the
+# design review, RV-15).
+def power_up_reference():
+    """The board's IBIAS mirror with its reference current ramped with the supply."""
+    device = "sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    return "\n".join([f"iref_board MREF_BOARD 0 pwl(0 0 {POWER_RAMP:.9g} 100n)",
+                      f"xref_board MREF_BOARD MREF_BOARD VDD VDD {device}",
+                      f"xout_board IBIAS MREF_BOARD VDD VDD {device}"])
+
+
+def enable_source(vdd, schedule=None):
+    """EN from (rise, fall) pairs, by default one rise at ENABLE_AT that stays high."""
+    points = ["0 0"]
+    for rise, fall in schedule or [(ENABLE_AT, None)]:
+        points.append(f"{rise:.9g} 0 {rise + EDGE:.9g} {vdd:g}")
+        if fall is not None:
+            points.append(f"{fall:.9g} {vdd:g} {fall + EDGE:.9g} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake=False, probes=(),
+         enable=None):
+    """probes are extra (name, node) pairs written beside SIGNALS; code is a trim code or a
+    list of (time, code) steps; enable is a list of (rise, fall) pairs for EN."""
     high = vdd
+    trim_schedule = [(0.0, code)] if isinstance(code, int) else list(code)
     stimulus = "\n".join([
         "* SUPPLY",
-        f"vsupply VSUPPLY 0 {vdd:g}",
+        f"vsupply VSUPPLY 0 pwl(0 0 {POWER_RAMP:.9g} {vdd:g})",
         "rsupply VSUPPLY VDD 10",
         "cboard VDD 0 100p",
         "vss VSS 0 0",
         "* BOARD",
-        "xibias IBIAS VDD board_ibias",
+        power_up_reference(),
         pin("CLK", f"pulse(0 {high:g} 5u {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.9g} {CLOCK_PERIOD:.9g})"),
-        pin("EN", f"pwl(0 0 {ENABLE_AT:.9g} 0 {ENABLE_AT + EDGE:.9g} {high:g})"),
-        pwl_bits("TRIM", 4, [(0.0, code)], high),
+        pin("EN", enable_source(high, enable)),
+        pwl_bits("TRIM", 4, trim_schedule, high),
         pwl_bits("HOLD", 3, hold_schedule, high),
         tone_source(segments),
         "xmems TONE MEMS board_mems",
@@ -153,16 +182,25 @@ def charge(setup, before, simulated):
     setup.runs += 1
 
 
-def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop, stop_on_wake=False, probes=()):
+def simulate(setup, name, temp, vdd, code, hold_schedule, segments, stop, stop_on_wake=False, probes=(),
+             enable=None):
     """One transient of the whole macro; returns the sampled signals."""
     table = f"{name}.dat"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake, probes), setup.folder,
-        name, stop_on_wake)
+    log = run(deck(setup, temp, vdd, code, hold_schedule, segments, stop, table, stop_on_wake, probes, enable),
+              setup.folder, name, stop_on_wake)
+    check_start(log, name)
     data = read_table(setup.folder / table, SIGNALS + [probe for probe, _ in probes])
     charge(setup, before, data["time"][-1])
     (setup.folder / table).unlink()
     return data
+
+
+def check_start(log, name):
+    """Refuse a transient whose operating point at time 0 needed any stepping."""
+    for line in log.splitlines():
+        if re.search(r"(?i)stepping|transient op", line):
+            raise SpiceError(f"{name}: the start needed more than a plain operating point ({line.strip()})")
 
 
 def events(data, vdd):

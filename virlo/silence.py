@@ -1,0 +1,94 @@
+"""Silence bench: EN pulsed once for each trim code in one transient, no tone."""
+
+from . import waves
+from .bench import CLOCK_PERIOD, ENABLE_AT, Setup, cpu_figures, events, report, run_command, simulate
+from .spice import SpiceError
+
+CODES = 16
+QUIET = 2.0e-3
+
+# EN stays high past the latest ARMED (40 T after a two-period reset release, 1.31 ms) by the
+# whole quiet window, so every code is watched for at least QUIET. It is low for two clock
+# periods between codes: the controller resets at once, VBP and VBN reach their rails within
+# a few microseconds, and TRIM changes in the middle of the gap.
+HIGH = 1.35e-3 + QUIET
+LOW = 2 * CLOCK_PERIOD
+PERIOD = HIGH + LOW
+RAIL = 5e-3                   # VBP from VDD and VBN from VSS at each EN rise, volts
+
+AFE = "xdut.xcore.xafe."
+PROBES = [("ap", AFE + "AP"), ("an", AFE + "AN"), ("vbp", AFE + "VBP"), ("vbn", AFE + "VBN")]
+
+
+def schedule():
+    """EN (rise, fall) pairs and the TRIM steps, one code a period."""
+    enable = [(ENABLE_AT + code * PERIOD, ENABLE_AT + code * PERIOD + HIGH) for code in range(CODES)]
+    trim = [(0.0, 0)] + [(rise - LOW / 2, code) for code, (rise, _) in enumerate(enable) if code]
+    return enable, trim
+
+
+def value_at(times, values, instant):
+    for index in range(1, len(times)):
+        if times[index] >= instant:
+            t0, t1 = times[index - 1], times[index]
+            share = (instant - t0) / (t1 - t0) if t1 > t0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise SpiceError(f"no sample at {instant * 1e3:.3f} ms")
+
+
+def silence_figures(data, found, enable, vdd):
+    """Codes that woke within QUIET of their ARMED rise, and the largest |AP - AN| in those
+    windows in mV. found holds the edges of wup and armed; a missing signal, a code without
+    ARMED or one whose window is cut short by EN's fall fails the bench."""
+    for name in ["time", "ap", "an", "vbp", "vbn"]:
+        if name not in data or not data[name]:
+            raise SpiceError(f"no {name} signal")
+    for name in ["wup", "armed"]:
+        if name not in found:
+            raise SpiceError(f"no {name} edges")
+    times = data["time"]
+    armed_rises = waves.rises(found["armed"])
+    wup_rises = waves.rises(found["wup"])
+    woke, largest, lines = 0, 0.0, []
+    for code, (rise, fall) in enumerate(enable):
+        vbp, vbn = value_at(times, data["vbp"], rise), value_at(times, data["vbn"], rise)
+        if vdd - vbp > RAIL or vbn > RAIL:
+            raise SpiceError(f"code {code}: VBP {vbp:.4f} V and VBN {vbn:.4f} V at EN's rise, not at their rails")
+        armed = waves.first_after(armed_rises, rise, fall)
+        if armed is None:
+            raise SpiceError(f"code {code}: ARMED did not rise while EN was high")
+        if fall - armed < QUIET:
+            raise SpiceError(f"code {code}: EN fell {(fall - armed) * 1e3:.3f} ms after ARMED, short of the window")
+        end = armed + QUIET
+        early = waves.first_after(wup_rises, rise, armed)
+        wake = waves.first_after(wup_rises, armed, end)
+        if early is not None:
+            wake = early
+        window = [abs(p - n) for t, p, n in zip(times, data["ap"], data["an"]) if armed <= t <= end]
+        if not window:
+            raise SpiceError(f"code {code}: no samples after ARMED")
+        largest = max(largest, max(window))
+        woke += wake is not None
+        shown = "none" if wake is None else f"{(wake - armed) * 1e3:.3f} ms after ARMED"
+        lines.append(f"code {code}: ARMED {(armed - rise) * 1e3:.3f} ms after EN, WUP {shown}, "
+                     f"largest |AP - AN| {max(window) * 1e3:.2f} mV")
+    return {"woke_codes": woke, "max_apan_mv": largest * 1e3}, lines
+
+
+def main():
+    setup = Setup.from_environment()
+    enable, trim = schedule()
+    stop = enable[-1][1]
+    data = simulate(setup, "silence", setup.temp, setup.vdd, trim, [(0.0, 5)], [], stop, probes=PROBES,
+                    enable=enable)
+    figures, lines = silence_figures(data, events(data, setup.vdd), enable, setup.vdd)
+    for line in lines:
+        print("# " + line)
+        setup.note(line)
+    figures.update(cpu_figures(setup))
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    run_command(main, "silence")
