@@ -1,6 +1,6 @@
 import pytest
 
-from virlo.silence import QUIET, schedule, silence_figures
+from virlo.silence import QUIET, reversals, schedule, silence_figures
 from virlo.spice import SpiceError
 
 VDD = 1.8
@@ -82,3 +82,22 @@ def test_schedule_steps_trim_while_en_is_low():
         previous_fall = enable[code - 1][1]
         assert previous_fall < time < rise
     assert all(fall - rise > 1.31e-3 + QUIET for rise, fall in enable)
+
+
+def test_short_reversals_are_counted_and_removed():
+    log = ("before\nError: time reversal (0.04088139991->0.04088139919) in Icarus Shim VPI!\n"
+           "Error: time reversal (0.04088139991->0.04088139975) in Icarus Shim VPI!\nafter\n")
+    text, count, longest = reversals(log)
+    assert count == 2
+    assert longest == pytest.approx(0.72e-9, rel=1e-3)
+    assert "Error" not in text and "after" in text
+
+
+def test_long_reversal_fails():
+    with pytest.raises(SpiceError):
+        reversals("Error: time reversal (0.0409->0.0408) in Icarus Shim VPI!\n")
+
+
+def test_other_errors_are_kept():
+    text, count, _ = reversals("Error: no such vector v(x)\n")
+    assert count == 0 and "no such vector" in text

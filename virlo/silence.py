@@ -1,8 +1,14 @@
 """Silence bench: EN pulsed once for each trim code in one transient, no tone."""
 
+import os
+import re
+import resource
+import subprocess
+
 from . import waves
-from .bench import CLOCK_PERIOD, ENABLE_AT, Setup, cpu_figures, events, report, run_command, simulate
-from .spice import SpiceError
+from .bench import (CLOCK_PERIOD, ENABLE_AT, SIGNALS, Setup, charge, check_start, cpu_figures, deck, events,
+                    report, run_command)
+from .spice import SpiceError, check_log, read_table
 
 CODES = 16
 QUIET = 2.0e-3
@@ -18,6 +24,45 @@ RAIL = 5e-3                   # VBP from VDD and VBN from VSS at each EN rise, v
 
 AFE = "xdut.xcore.xafe."
 PROBES = [("ap", AFE + "AP"), ("an", AFE + "AN"), ("vbp", AFE + "VBP"), ("vbn", AFE + "VBN")]
+
+
+# CO-SIMULATION TIME
+# At an EN fall the controller's reset moves every settle driver at once, and ngspice can reject
+# the analog step in which the EN bridge already woke Icarus. The shim then reports a time
+# reversal of under a nanosecond and runs on, so such lines are counted here rather than refused.
+# A reversal longer than a tenth of a clock edge still fails the run.
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!\s*$")
+LONGEST_REVERSAL = 2e-9
+
+
+def reversals(log):
+    """Remove the shim's short time reversals from a log; returns (log, count, longest in s)."""
+    spans = [float(ahead) - float(behind) for ahead, behind in REVERSAL.findall(log)]
+    if any(span > LONGEST_REVERSAL for span in spans):
+        raise SpiceError(f"co-simulation time went back {max(spans) * 1e9:.2f} ns")
+    return REVERSAL.sub("", log), len(spans), max(spans, default=0.0)
+
+
+def simulate_silence(setup, name, trim, enable, stop):
+    """The silence transient, run like bench.simulate but with the shim's reversals counted."""
+    table = f"{name}.dat"
+    text = deck(setup, setup.temp, setup.vdd, trim, [(0.0, 5)], [], stop, table, probes=PROBES, enable=enable)
+    (setup.folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(setup.folder / f"{name}.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=setup.folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = (setup.folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {name}.sp")
+    log, count, longest = reversals(log)
+    check_log(log)
+    check_start(log, name)
+    data = read_table(setup.folder / table, SIGNALS + [probe for probe, _ in PROBES])
+    charge(setup, before, data["time"][-1])
+    (setup.folder / table).unlink()
+    return data, {"cosim_reversals": count, "cosim_reversal_ns": longest * 1e9}
 
 
 def schedule():
@@ -79,9 +124,9 @@ def main():
     setup = Setup.from_environment()
     enable, trim = schedule()
     stop = enable[-1][1]
-    data = simulate(setup, "silence", setup.temp, setup.vdd, trim, [(0.0, 5)], [], stop, probes=PROBES,
-                    enable=enable)
+    data, cosim = simulate_silence(setup, "silence", trim, enable, stop)
     figures, lines = silence_figures(data, events(data, setup.vdd), enable, setup.vdd)
+    figures.update(cosim)
     for line in lines:
         print("# " + line)
         setup.note(line)
