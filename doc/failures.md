@@ -179,3 +179,17 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the trim bench's bracket guesses were set before the trip bench's bias was mended, so each threshold took four to six trials where two or three would do, and the model bench swept every code at 27 C as well as at the corner.
 - Fix: each threshold is searched outwards from a predicted peak (two trials when the prediction is within 0.5 dB), and the model sweeps at 27 C only the codes that its search tries. The trim runs fell from 15 to 21 trials (run of 9098574) to 10 to 17, and the run of a294a06 took 70.3 CPU-minutes.
 - Run: `.ci/run` on clean clones of 90a6d41, 9098574 (90.5 CPU-minutes) and a294a06 (2026-12-23).
+
+## A mismatch sample woke in silence at one trim code (RV-15)
+
+- Seen: mismatch sample 9 at ff trims to code 8, and at code 8 with no tone it woke 1.714 ms after the start at 0 C and 1.98 V, 0.427 ms after ARMED. Code 3 in the same deck stayed quiet. After the follower's release VREF_F fell at 1.8 mV/ms and MEMS at 1.6 mV/ms, and the drift through the chain tripped CMP1. Of the runs, only code 8 had needed source stepping for its operating point at time 0.
+- Cause: the deck found its operating point with EN low, where AP and AN (the AMP2 outputs), AMP2's feedback pseudo-resistor midpoints RP and RN and the load-stack midpoints of each comparator's idle side have no conducting path. Newton's method then accepts almost any value on them, because their current error stays under abstol. A test node tied to 1 V through 1e15 ohm was left at 1 mV by source stepping and at 1 V by gmin stepping. Source stepping left AP at 0.83 V and AN at 1.68 V, where gmin stepping put both at 1.98 V, and no settle window resets the difference: at 1.04 ms the stack midpoints still sat at 0.79 V against 2.12 V, and RP and RN at 0.37 and 0.44 V against 1.16 V. Code 3 forced through source stepping (`gminsteps=0`) woke too, at 1.561 ms. Forcing AP and AN alone to 1.98 V at the operating point removed the drift, while forcing every inner node of the follower, the OA, AMP2, the comparators or the bias block did not. We have not found how the start value of AP and AN reaches VREF_F, because no device current into VREF_F above 1e-16 A differed between the two starts.
+- Fix: every whole-macro transient now starts at 0 V and ramps VDD, the board's reference current and the pins in 5 us with EN low, so its operating point is the trivial one, and a log that shows any stepping is refused. Sample 9 at code 8 then stays quiet for 3.45 ms at 0 C and 1.98 V and at 27 C and 1.8 V, and the trim bench at ff keeps code 3 with the same thresholds as before. The silence bench enables the macro once for each of the 16 codes, each from the state that the previous one left. The design still leaves AP, AN and the comparators' OX floating with EN low (signoff/pending, amp2_outputs_disabled and cmp_disabled_ox).
+- Run: the trim bench's trial deck for one trial without a tone, built by virlo/bench.py with the header of sample 9 at ff taken from a signoff run (seed 9) and signoff's start-up file beside it, at codes 3 and 8, 0 C, 1.98 V, with and without the ramp, and copies with `.ic` on each block's nodes, on the tree of commit f155a64 and the tree that became commit 6fddf19 (2026-12-23, OA and AMP2 extracted, rest schematic).
+
+## Comparator node OX undriven with EN low
+
+- Seen: with EN low each comparator's OX rests at 0.13 V at tt and 0.15 V at ff, 70 C, 1.98 V, and at 0.20 and 0.27 V in sample 9 at ff, 0 C, 1.98 V.
+- Cause: the comparator has no EN. With EN low, VBP sits at VDD and VBN at VSS, and every device on OX is a mirror copy (MOB from the A stack, MNB from OM), so both are off once the currents stop. The only inputs that change with EN are VBP and VBN, which move by about 0.5 V from their rails, so no device gated by them is on with EN low and off with EN high. A ratioed detector built from them would draw nanoamps in each comparator, against the 19 nA left under the 1.5 uA stretch row.
+- Fix: none in this tree. The comparator needs EN (or the bias block's ENB) as a port, with a minimum NMOS from OX to VSS gated by ENB, which holds OX, OB and CMP low, the state that silence gives, and draws no current in either state. The new port changes the instances in the front end's netlist, the trip and split decks and the model bench's comparator deck, so it waits for those owners.
+- Run: the operating points of the split deck with EN low (2026-12-23), and the initial solution of the trial deck of sample 9 at ff above.
