@@ -193,3 +193,10 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the comparator has no EN. With EN low, VBP sits at VDD and VBN at VSS, and every device on OX is a mirror copy (MOB from the A stack, MNB from OM), so both are off once the currents stop. The only inputs that change with EN are VBP and VBN, which move by about 0.5 V from their rails, so no device gated by them is on with EN low and off with EN high. A ratioed detector built from them would draw nanoamps in each comparator, against the 19 nA left under the 1.5 uA stretch row.
 - Fix: none in this tree. The comparator needs EN (or the bias block's ENB) as a port, with a minimum NMOS from OX to VSS gated by ENB, which holds OX, OB and CMP low, the state that silence gives, and draws no current in either state. The new port changes the instances in the front end's netlist, the trip and split decks and the model bench's comparator deck, so it waits for those owners.
 - Run: the operating points of the split deck with EN low (2026-12-23), and the initial solution of the trial deck of sample 9 at ff above.
+
+## Co-simulation time reversal at EN's fall
+
+- Seen: the first silence run at ss stopped on "Error: time reversal (0.04088139991->0.04088139919) in Icarus Shim VPI!" at the EN fall after code 11, although ngspice finished the whole 54.6 ms.
+- Cause: EN's fall resets the controller at once, and its settle drivers switch within a nanosecond. ngspice rejected the analog step in which the EN bridge had already advanced Icarus, and went back 0.72 ns. The shim reports this and carries on.
+- Fix: the silence bench counts such reversals, prints their number and the longest, and fails on one longer than 2 ns. The other benches never lower EN and keep refusing every error line.
+- Run: `signoff sim signoff/virlo.toml silence --corner ss --samples 0` before and after the change (2026-12-23, OA and AMP2 extracted, rest schematic).
