@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/virlo.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists rtl synth routed chain trim noise logic flow idle startup gain trip stab model split sustain sfmode \
+.PHONY: all netlists rtl synth routed chain trim noise logic flow idle startup gain trip stab model split sustain sfmode silence \
         layout pex falsewake crossings figures tables test check clean
 
 all: netlists rtl synth layout
@@ -51,7 +51,7 @@ routed:
 	$(PYTHON) benches/flow.py --write-routed flow/virlo_ctrl_routed.v
 
 # BENCHES AT ONE CORNER
-chain trim noise idle startup gain trip stab model split sustain sfmode: all
+chain trim noise idle startup gain trip stab model split sustain sfmode silence: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: rtl
