@@ -9,7 +9,8 @@ def test_figures_read_name_number_lines():
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(foo)", "doAnalyses: TRAN:  Timestep too small",
-                                  "Error on line 12 : unknown subckt: x1 a b virlo_nokit"])
+                                  "Error on line 12 : unknown subckt: x1 a b virlo_nokit",
+                                  "virlo_ctrl_cosim.vvp: Unable to open input file."])
 def test_check_log_rejects_failures(line):
     with pytest.raises(spice.SpiceError):
         spice.check_log("Circuit: bench\n" + line + "\n")

@@ -10,7 +10,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")\s*$")
 FATAL = re.compile(r"(?im)^\s*(?:error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
                    r"timestep too small|could not find a valid modelname|no such vector|"
-                   r"unknown subckt|unable to find definition")
+                   r"unknown subckt|unable to find definition|unable to open input file")
 
 
 class SpiceError(RuntimeError):
