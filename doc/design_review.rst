@@ -231,6 +231,104 @@ results (OA and AMP2 extracted, the rest schematic) unless a row names another r
      - every command bench prints cpu_s; the README gives the CPU-minutes of the run
      - yes
 
+Review of the signed-off design
+-------------------------------
+
+The design that first ended SIGNOFF PASS on every configuration was reviewed by reading its
+schematics, netlists, layouts and benches and by short simulations of copies of its own decks.
+Each finding is fixed in this tree unless its last column says otherwise. Figures of the fixed
+design name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - RV-9
+     - A continuous 1 mV tone at HOLD = 5 and the tester's code raised WUP at 4.19 ms,
+       dropped it at 12.43 ms and raised it again (tt); WUP also fell at ff, at HOLD = 7
+       and for a tone at twice the threshold. NORMAL's rise kicked MEMS by about 21 mV
+       through the follower's gate charge, and with the SF switch left open at the rise
+       the pseudo-resistor's relaxation drifted AP - AN past the tone's margin.
+     - fatal
+     - WUP's rise is handled as its fall: all three settle switches close with NORMAL,
+       open at 16, 18 and 20 T, and capture and the silence count restart at 24 T.
+     - sustain bench: 20 ms tones at 1 mV and at twice the corner's trimmed threshold
+       (own rows sustain_held, sustain_falls, sustain_fall_time at every corner); logic
+       bench cases stepped across the new window's edges
+     - yes
+   * - RV-10
+     - At ss, 0 C, 1.62 V the normal-mode source's gate switch (a minimum PMOS) could not
+       pass VREF of 0.35 V, so the normal-mode current crept from 0.41 uA to 3.2 uA over
+       2 ms and WUP fell at every hold expiry under a continuous tone.
+     - serious
+     - MNP's gate stays on VREF and a PMOS from VDD, gated by NPB, switches its source.
+     - sfmode bench: the current 16 T after NORMAL's rise over its settled value (own row
+       normal_current_settled at every corner, and the ss_cold crossing); sustain bench
+       at ss
+     - yes
+   * - RV-11
+     - Every net of the OA and AMP2 climbed in one channel, so the halves extracted
+       unequal (GB 641.7 fF against GA 604.0 fF) and each switch riser sat beside one
+       output only (OUTN to SW_OAB 7.68 fF against 0.50 fF for OUTP).
+     - serious
+     - Each half has its own riser channel, the mirror of the other; every switch line has
+       VSS on both sides; via 4 lands beside each MIM contact; AMP2's floating VBP riser is
+       gone.
+     - doc/pairs.md (extracted pairs, written by doc/pairs.py from `make pex`); own row
+       release_step (AP - AN step at every settle release in silence, sustain bench, every
+       corner)
+     - yes
+   * - RV-12
+     - Magic's antenna check gave 33 markers in the OA and 58 in AMP2 on the ten settle
+       switch gates, and signoff's analog DRC runs no antenna rules.
+     - serious
+     - A kit antenna diode on each switch lane in each half, in the schematic and the
+       layout; `make layout` runs the antenna check and fails on any marker.
+     - `make layout`; planted tests/faults/oa_antenna_diodes.patch run by
+       tests/test_antenna.py; pending row antenna_rules (tool)
+     - yes
+   * - RV-13
+     - ngspice's junctions make no noise, and the MEMS node's junction leakage adds about
+       0.6 uVrms at ff, which leaves the noise budget's 0.5 uV margin unmet.
+     - serious
+     - The noise bench adds a 4kTG source for every junction on MEMS from the operating
+       point. The follower runs at 150 nA from a higher-overdrive source, paid for by
+       trimming spare current in the bias block.
+     - noise bench (own row input_noise_margin, at most 4.5 uVrms at every corner, and
+       `make crossings`)
+     - yes
+   * - RV-14
+     - In normal mode the follower's current source carries VREF's unfiltered noise to
+       SFOUT: 98 uVrms over 100 Hz to 10 kHz at tt.
+     - serious
+     - Not fixed here. It belongs to the main channel's figures, which are not built yet.
+     - main-channel rows (not built); pending row main_channel_noise
+     - no
+   * - RV-15
+     - Mismatch sample 9 at ff trimmed to code 8 and at that code woke in silence 0.43 ms
+       after ARMED, because the deck's operating point with EN low left AP, AN and other
+       floating nodes wherever its stepping put them.
+     - fatal
+     - Every whole-macro transient starts from a supply ramp with EN low and refuses any
+       stepped operating point. The comparators define their inputs and OX with EN low.
+     - silence bench: each of the 16 codes enabled in silence (own rows silence_codes at
+       every corner, silence_codes_mismatch with 5 samples at ff); trim bench at ff with
+       10 samples, recorded in doc/crossings.md
+     - yes
+   * - Lesser
+     - The VCM string's current followed the supply (0.12 nA at ss 0 C 1.62 V to 55 nA at
+       ff 70 C 1.98 V).
+     - minor
+     - VCM is driven by a buffer whose tail comes from VBN; the string only senses VDD/2.
+     - split bench (the bias block's current at every corner); stab bench
+     - yes
+
 Review of the changed OA
 ------------------------
 
