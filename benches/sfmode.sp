@@ -42,8 +42,8 @@ xbias VDD VSS IBIAS EN SETTLE_SF SETTLE_OA SETTLE_AMP2 NORMAL VBP VBN VCM VB_SF 
 xsf VDD_SF VSS MEMS SFOUT VBP VBN VB_SF SW_SF NP NPB SW_SFB virlo_sf
 xoa VDD VSS SFOUT VSS OAP OAN VBP VBN VCM SW_OA SW_OAB virlo_oa
 xamp2 VDD VSS OAP OAN AP AN VBP VBN VCM SW_AMP2 SW_AMP2B virlo_amp2
-xcmp0 VDD VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP VBN virlo_cmp
-xcmp1 VDD VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP VBN virlo_cmp
+xcmp0 VDD VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP EN virlo_cmp
+xcmp1 VDD VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP EN virlo_cmp
 cw_sfout SFOUT VSS 10f
 cw_oap OAP VSS 10f
 cw_oan OAN VSS 10f

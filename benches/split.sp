@@ -43,8 +43,8 @@ xbias VDD_BIAS VSS IBIAS EN SETTLE SETTLE SETTLE NORMAL VBP VBN VCM VB_SF BIAS_O
 xsf VDD_SF VSS MEMS SFOUT VBP VBN VB_SF SW_SF NP NPB SW_SFB virlo_sf
 xoa VDD_OA VSS SFOUT VSS OAP OAN VBP VBN VCM SW_OA SW_OAB virlo_oa
 xamp2 VDD_AMP2 VSS OAP OAN AP AN VBP VBN VCM SW_AMP2 SW_AMP2B virlo_amp2
-xcmp0 VDD_CMP VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP VBN virlo_cmp
-xcmp1 VDD_CMP VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP VBN virlo_cmp
+xcmp0 VDD_CMP VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP EN virlo_cmp
+xcmp1 VDD_CMP VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP EN virlo_cmp
 csfout SFOUT 0 200f                 ; main channel's input
 
 * The pseudo-resistor nodes need a gmin far under the default; see the noise bench.

@@ -4,7 +4,7 @@ Comparator trip point against trim code
 .include build/xschem/virlo_bias.spice
 
 * SUPPLY AND BIAS
-* VBP and VBN come from the bias block and the board's reference, as in the macro.
+* VBP comes from the bias block and the board's reference, as in the macro.
 vdd VDD 0 {vdd}
 vddc VDDC VDD 0
 vss VSS 0 0
@@ -74,8 +74,8 @@ rsn SRCN INN 50k
 * COMPARATORS
 * The second instance has swapped inputs, as in the macro, and loads the input.
 * Each output drives a minimum inverter, the capture flop's clock input, and wire.
-xcmp VDDC 0 INP INN TRIM3 TRIM2 TRIM1 TRIM0 OUT VBP VBN virlo_cmp
-xcmpn VDD 0 INN INP TRIM3 TRIM2 TRIM1 TRIM0 OUTN VBP VBN virlo_cmp
+xcmp VDDC 0 INP INN TRIM3 TRIM2 TRIM1 TRIM0 OUT VBP EN virlo_cmp
+xcmpn VDD 0 INN INP TRIM3 TRIM2 TRIM1 TRIM0 OUTN VBP EN virlo_cmp
 xpl OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnl OUTB OUT 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpln OUTNB OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -16,8 +16,8 @@ xamp2 VDD VSS OAP OAN AP AN VBP VBN VCM SW_AMP2 SW_AMP2B virlo_amp2
 
 * One comparator for each polarity, so a tone stored as offset when a settle
 * switch opens still crosses one of the two thresholds.
-xcmp0 VDD VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP VBN virlo_cmp
-xcmp1 VDD VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP VBN virlo_cmp
+xcmp0 VDD VSS AP AN TRIM3 TRIM2 TRIM1 TRIM0 CMP0 VBP EN virlo_cmp
+xcmp1 VDD VSS AN AP TRIM3 TRIM2 TRIM1 TRIM0 CMP1 VBP EN virlo_cmp
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates for about 100 um of metal 2 at 0.1 fF/um, with the next block's pin.

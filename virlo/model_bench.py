@@ -70,7 +70,7 @@ def path_deck(setup, temp, vdd):
 
 
 # COMPARATOR DECK
-# The comparators take VBP and VBN from the bias block and the board's reference, because an
+# The comparators take VBP from the bias block and the board's reference, because an
 # ideal 100 nA reference sets VBP 10 mV off the macro's and moves every trip point.
 # Each code gets a rise to +VHI and back, then the same towards -VHI, each as 12 geometric
 # steps, so every trip point sees the same relative slew. Both halves of the differential
@@ -93,8 +93,8 @@ vdp SRCP VCM pwl({half}) r=0
 vdn VCM SRCN pwl({half}) r=0
 rsp SRCP INP 50k
 rsn SRCN INN 50k
-xcmp0 VDD 0 INP INN TRIM3 TRIM2 TRIM1 TRIM0 OUT0 VBP VBN virlo_cmp
-xcmp1 VDD 0 INN INP TRIM3 TRIM2 TRIM1 TRIM0 OUT1 VBP VBN virlo_cmp
+xcmp0 VDD 0 INP INN TRIM3 TRIM2 TRIM1 TRIM0 OUT0 VBP EN virlo_cmp
+xcmp1 VDD 0 INN INP TRIM3 TRIM2 TRIM1 TRIM0 OUT1 VBP EN virlo_cmp
 {loads}
 .control
 set num_threads=1

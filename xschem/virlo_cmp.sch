@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -480 -600 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -480 200 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -240 -80 0 0 {name=p3 lab=INP}
+C {iopin.sym} -700 -600 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -700 200 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -640 -80 0 0 {name=p3 lab=INP}
 C {ipin.sym} 240 -80 0 1 {name=p4 lab=INN}
 C {ipin.sym} 1660 80 0 0 {name=p5 lab=TRIM3}
 C {ipin.sym} 1460 80 0 0 {name=p6 lab=TRIM2}
@@ -14,13 +14,13 @@ C {ipin.sym} 1260 80 0 0 {name=p7 lab=TRIM1}
 C {ipin.sym} 1060 80 0 0 {name=p8 lab=TRIM0}
 C {opin.sym} 2760 -160 0 0 {name=p9 lab=OUT}
 C {ipin.sym} 620 -400 0 0 {name=p10 lab=VBP}
-C {ipin.sym} -100 40 0 0 {name=p11 lab=VBN}
+C {ipin.sym} -640 -150 0 0 {name=p11 lab=EN}
 T {INPUT PAIR AND LATCHING LOAD} -480 -760 0 0 0.3 0.3 {}
 T {THRESHOLD DAC} 640 -760 0 0 0.3 0.3 {}
 T {OUTPUT STAGE} 1960 -760 0 0 0.3 0.3 {}
 
-N -480 -600 2700 -600 {lab=VDD}
-N -480 200 2700 200 {lab=VSS}
+N -700 -600 2700 -600 {lab=VDD}
+N -700 200 2700 200 {lab=VSS}
 
 N -400 -600 -400 -530 {lab=VDD}
 N -400 -470 -400 -430 {}
@@ -114,8 +114,22 @@ A side} 470 -560 0 0 0.2 0.2 {}
 C {lab_wire.sym} -120 -220 0 0 {name=l13 lab=A}
 C {lab_wire.sym} 120 -220 0 1 {name=l14 lab=B}
 
-N -160 -80 -240 -80 {lab=INP}
+N -160 -80 -560 -80 {lab=INP}
+N -560 -80 -640 -80 {lab=INP}
 N 160 -80 240 -80 {lab=INN}
+N -560 -120 -560 -80 {lab=INP}
+N -560 -180 -560 -600 {lab=VDD}
+N -560 -150 -530 -150 {lab=VDD}
+N -600 -150 -640 -150 {lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} -580 -150 0 0 {name=MINUP L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} -530 -150 0 1 {name=l56 lab=VDD}
+T {MINUP pulls INP to VDD with
+EN low, so AMP2's outputs are
+defined while it is off. L 1
+leaks under 0.1 pA at ff, 70 C
+with EN high, and its 0.3 fF
+beside MI1's 0.75 pF of gate
+moves neither trip nor noise} -700 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -80 0 0 {name=MI1 L=8 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -80 0 1 {name=MI2 L=8 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 N -120 -80 -90 -80 {lab=VSS}
@@ -131,12 +145,19 @@ N -120 -20 0 -20 {lab=TAIL}
 N 0 -20 120 -20 {lab=TAIL}
 N 0 -20 0 10 {lab=TAIL}
 C {lab_wire.sym} 0 -20 0 0 {name=l17 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} -20 40 0 0 {name=MT[1:0] L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-N -40 40 -100 40 {lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} -20 40 0 0 {name=MT[13:0] L=10 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+N -40 40 -40 140 {lab=VBD}
+N -40 140 660 140 {lab=VBD}
+N 660 -10 660 140 {lab=VBD}
 N 0 70 0 200 {lab=VSS}
 N 0 40 30 40 {lab=VSS}
 C {lab_pin.sym} 30 40 0 1 {name=l18 lab=VSS}
-T {two bias units, 50 nA tail} 70 20 0 0 0.2 0.2 {}
+T {tail copies MDIO like the DAC, so the
+DAC-to-tail ratio is a count of matched
+units and holds with mismatch; fourteen
+L 10 units for 52 nA, each worth 1.95
+L 20 units within 0.6% at every corner
+at equal drain voltage} 70 20 0 0 0.2 0.2 {}
 
 C {capa.sym} -300 -190 0 0 {name=Cw_A m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -300 -160 0 0 {name=l19 lab=VSS}
@@ -152,8 +173,10 @@ N 700 -370 700 -170 {lab=VBD}
 N 700 -400 730 -400 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -400 0 0 {name=MREF L=17 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 730 -400 0 1 {name=l21 lab=VDD}
-T {copies VBP at about 5 nA,
-L 17 sets the LSB} 730 -510 0 0 0.2 0.2 {}
+T {copies VBP at about 5 nA;
+it sets the tail and the LSB
+together, so its mismatch
+moves no trip point} 730 -510 0 0 0.2 0.2 {}
 N 660 -140 660 -190 {lab=VBD}
 N 660 -190 700 -190 {lab=VBD}
 N 660 -140 660 -10 {lab=VBD}
@@ -314,11 +337,12 @@ T {MNB mirrors MOA against MOB,
 so OX flips where A = B} 2060 40 0 0 0.2 0.2 {}
 
 N 2260 -160 2360 -160 {lab=OX}
-N 2360 -160 2480 -160 {lab=OX}
+N 2360 -160 2420 -160 {lab=OX}
+N 2420 -160 2480 -160 {lab=OX}
 C {lab_wire.sym} 2260 -160 0 1 {name=l49 lab=OX}
 C {capa.sym} 2360 -130 0 0 {name=Cw_OX m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2360 -100 0 0 {name=l50 lab=VSS}
-T {wire-load estimate} 2375 -108 0 0 0.2 0.2 {}
+T {wire-load estimate} 2370 -205 0 0 0.2 0.2 {}
 N 2480 -230 2480 -160 {lab=OX}
 N 2480 -160 2480 -90 {lab=OX}
 N 2520 -600 2520 -260 {lab=VDD}
@@ -347,6 +371,34 @@ C {sky130_fd_pr/pfet_01v8.sym} 2640 -230 0 0 {name=MP2 L=0.15 W=0.84 nf=1 ad=0.2
 C {sky130_fd_pr/nfet_01v8.sym} 2640 -90 0 0 {name=MN2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2690 -230 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2690 -90 0 1 {name=l55 lab=VSS}
+
+N 2420 70 2420 -160 {lab=OX}
+N 2420 130 2420 200 {lab=VSS}
+N 2420 100 2440 100 {lab=VSS}
+N 2440 100 2440 200 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MOXOFF L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+N 2340 70 2340 100 {lab=ENB}
+N 2340 100 2380 100 {lab=ENB}
+N 2340 100 2340 110 {lab=ENB}
+N 2340 10 2340 -10 {lab=VDD}
+N 2340 40 2365 40 {lab=VDD}
+N 2340 170 2340 200 {lab=VSS}
+N 2340 140 2360 140 {lab=VSS}
+N 2360 140 2360 200 {lab=VSS}
+N 2300 40 2300 85 {lab=EN}
+N 2300 85 2300 140 {lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 40 0 0 {name=MENP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 140 0 0 {name=MENN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2340 -10 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 2365 40 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 2300 85 0 0 {name=l59 lab=EN}
+C {lab_wire.sym} 2380 100 0 0 {name=l60 lab=ENB}
+T {MOXOFF holds OX, OB and OUT low with EN low,
+the state that silence gives. Minimum size:
+6 pA of leakage at ff, 70 C against the tens
+of nanoamps in MOB at the crossing, 0.3 fF on OX} 1980 230 0 0 0.2 0.2 {}
+T {MENP, MENN: minimum EN inverter for MOXOFF,
+so the bias block keeps its ports} 1980 300 0 0 0.2 0.2 {}
 T {MP1, MN1: L 1 limits the crowbar
 current on the slow OX edge} 2460 230 0 0 0.2 0.2 {}
 T {MP2, MN2: output inverter,
