@@ -253,3 +253,18 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: EN's fall resets the controller at once, and its settle drivers switch within a nanosecond. ngspice rejected the analog step in which the EN bridge had already advanced Icarus, and went back 0.72 ns. The shim reports this and carries on.
 - Fix: the silence bench counts such reversals, prints their number and the longest, and fails on one longer than 2 ns. The other benches never lower EN and keep refusing every error line.
 - Run: `signoff sim signoff/virlo.toml silence --corner ss --samples 0` before and after the change (2026-12-23, OA and AMP2 extracted, rest schematic).
+
+## Comparator OX and the AMP2 outputs defined with EN low
+
+- Seen: with EN low each comparator's OX rested on leakage (0.13 V at tt in the split deck's operating point), and AP and AN, the comparators' inputs, had no driven path (the design review, RV-15, and the two entries above).
+- Cause: no device of the comparator saw EN, and VBP and VBN, its only inputs that move with EN, stay about 0.5 V from their rails.
+- Fix: EN is a port of virlo_cmp, last in its list. A minimum inverter (MENP, MENN) inside the comparator drives MOXOFF, a minimum NMOS from OX to VSS, so OX, OB and OUT are held low, the state that silence gives. MINUP, a W 0.42, L 1 PMOS gated by EN, pulls the comparator's own INP to VDD, so CMP0 holds AP and CMP1 holds AN. With EN high MINUP leaks 0.07 pA and MOXOFF 6 pA at ff, 70 C, 1.98 V. In the split deck with EN low, OX now reads 6.8 nV, AP and AN sit at VDD, and gmin stepping and source stepping give the same operating point within 10 mV on every node of the front end, at tt and at ff, 0 C, 1.98 V with seed 9.
+- Still open: AMP2's pseudo-resistor midpoints RP and RN sit 3 to 5 mV under VDD with EN low, held only by leakage. A current of 1 pA into RP moves it by +0.31 V or -1.70 V (ff, 0 C, 1.98 V, seed 9). Defining them needs a change inside AMP2.
+- Run: the split deck from `signoff sim signoff/virlo.toml split --corner tt`, rerun in ngspice with EN low, `option noopiter` or `option noopiter gminsteps=0`, and the same with the header of ff, 0 C, 1.98 V and seed 9, on the tree of commit 474ed76 and with the comparator of commit 414dbcb (2026-12-23, OA and AMP2 extracted, rest schematic). The leakage figures come from operating points of single devices at the kit's ff corner.
+
+## Comparator trip points spread with the DAC's reference
+
+- Seen: over the five samples of `signoff sim signoff/virlo.toml trip --corner tt` on commit 414dbcb, code 15 tripped at 59.0 to 115.3 mV and above the bench's 120 mV ramp in sample 5, and code 0 at 14.6 to 21.4 mV (nominal 84.8 and 18.5 mV). Sample 5 gave no value at codes 14 and 15.
+- Cause: the ratio of DAC current to tail current passed through three mirrors of unlike devices. MREF (LVT PMOS, W 0.5, L 17) copied the bias block's VBP diodes (LVT, W 0.5, L 4), the VBP diode was fed from a VBN copy, and the tail's two NMOS units (W 0.5, L 4) copied the VBN diode. The kit's threshold mismatch of the LVT PMOS (10.9 mV um) alone gives MREF about 3.7 mV, some 10% of its weak-inversion current. The trip point goes as atanh of that ratio, which is about 0.8 at code 15, so an error in the ratio is roughly doubled at the top codes.
+- Fix: the tail is fourteen NMOS units (W 1, L 10) on MDIO's gate, so the tail and every DAC unit copy one diode, and the ratio is a count of matched devices. MREF now sets the scale of the tail and of the DAC together, and VBN has left the comparator. An L 10 unit carries 1.95 L 20 units within 0.6% at equal drain voltage, in six combinations of tt, ss and ff with 0, 27 and 70 C, so the tail needs 14 instances and not 28. At tt the nominal trip points moved from 18.50, 35.56 and 84.80 mV to 18.12, 34.80 and 81.67 mV at codes 0, 5 and 15. Over 20 samples at tt, code 15 trips at 77.9 to 89.7 mV, the largest step is 1.27 to 1.51 dB, the smallest 0.62 to 0.71 dB and the span 12.66 to 13.53 dB, so the 120 mV ramp is kept. The comparator's own current now spreads with MREF, 90 to 145 nA over those samples (119.7 nA nominal, 118.4 before).
+- Run: `signoff sim signoff/virlo.toml trip --corner tt` on commit 414dbcb and on commit 474ed76, `signoff sim signoff/virlo.toml trip --corner tt --samples 20` on the tree that became commit 474ed76, and operating points of single L 10 and L 20 units at the kit's corners (2026-12-23, schematic).
