@@ -258,9 +258,9 @@ Where a figure is quoted, the run that showed it is named.
 
 - Seen: with EN low each comparator's OX rested on leakage (0.13 V at tt in the split deck's operating point), and AP and AN, the comparators' inputs, had no driven path (the design review, RV-15, and the two entries above).
 - Cause: no device of the comparator saw EN, and VBP and VBN, its only inputs that move with EN, stay about 0.5 V from their rails.
-- Fix: EN is a port of virlo_cmp, last in its list. A minimum inverter (MENP, MENN) inside the comparator drives MOXOFF, a minimum NMOS from OX to VSS, so OX, OB and OUT are held low, the state that silence gives. MINUP, a W 0.42, L 1 PMOS gated by EN, pulls the comparator's own INP to VDD, so CMP0 holds AP and CMP1 holds AN. With EN high MINUP leaks 0.07 pA and MOXOFF 6 pA at ff, 70 C, 1.98 V. In the split deck with EN low, OX now reads 6.8 nV, AP and AN sit at VDD, and gmin stepping and source stepping give the same operating point within 10 mV on every node of the front end, at tt and at ff, 0 C, 1.98 V with seed 9.
+- Fix: EN is a port of virlo_cmp, last in its list. A minimum inverter (MENP, MENN) inside the comparator drives MOXOFF, a minimum NMOS from OX to VSS, so OX, OB and OUT are held low, the state that silence gives. MINUP, a W 0.42, L 1 PMOS gated by EN, pulls the comparator's own INP to VDD, so CMP0 holds AP and CMP1 holds AN. With EN high MINUP leaks 0.07 pA and MOXOFF 6 pA at ff, 70 C, 1.98 V. In the split deck with EN low, OX now reads 6.8 nV, AP and AN sit at VDD, and gmin stepping and source stepping give the same operating point within 10 mV on every node of the front end, at tt and at ff, 0 C, 1.98 V with seed 9. The 42.5 nA that the two comparators drew at ff, 70 C, 1.98 V with EN low is the off-current of their output PMOS MP2 (W 0.84, L 0.15, 20.8 nA each), which flows in either state of EN, so it stays (42.7 nA).
 - Still open: AMP2's pseudo-resistor midpoints RP and RN sit 3 to 5 mV under VDD with EN low, held only by leakage. A current of 1 pA into RP moves it by +0.31 V or -1.70 V (ff, 0 C, 1.98 V, seed 9). Defining them needs a change inside AMP2.
-- Run: the split deck from `signoff sim signoff/virlo.toml split --corner tt`, rerun in ngspice with EN low, `option noopiter` or `option noopiter gminsteps=0`, and the same with the header of ff, 0 C, 1.98 V and seed 9, on the tree of commit 474ed76 and with the comparator of commit 414dbcb (2026-12-23, OA and AMP2 extracted, rest schematic). The leakage figures come from operating points of single devices at the kit's ff corner.
+- Run: the split deck from `signoff sim signoff/virlo.toml split --corner tt`, rerun in ngspice with EN low, `option noopiter` or `option noopiter gminsteps=0`, and the same with the headers of ff, 0 C, 1.98 V with seed 9 and of ff, 70 C, 1.98 V without mismatch, on the tree of commit 474ed76 and with the comparator of commit 414dbcb (2026-12-23, OA and AMP2 extracted, rest schematic). The leakage figures come from operating points of single devices at the kit's ff corner.
 
 ## Comparator trip points spread with the DAC's reference
 
