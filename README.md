@@ -232,10 +232,13 @@ make check        # pytest, then signoff run on every configuration in signoff/
 
 `make chain CORNER=ss` and `make trim CORNER=ff` run other corners. `make logic` and
 `make flow` run the controller's testbench and its OpenROAD flow. `make noise`, `make gain`,
-`make stab`, `make trip`, `make idle`, `make startup`, `make split` and `make model` run one
-bench at one corner.
-`make layout` draws the OA and AMP2 into build/layout, `make pex` extracts them with
-`signoff extract`, and `make crossings` runs each block's shortest bench at the crossings
+`make stab`, `make trip`, `make idle`, `make startup`, `make split`, `make model`,
+`make sustain` (20 ms tones), `make sfmode` (the follower's normal-mode current) and
+`make silence` (every trim code enabled in silence) run one bench at one corner.
+`make layout` draws the OA and AMP2 into build/layout and runs Magic's antenna check on each
+(layout/antenna.tcl), failing on any violation, `make pex` extracts them with
+`signoff extract`, `python3 doc/pairs.py COMMIT DATE` writes the extracted capacitance of
+each differential pair from that to doc/pairs.md, and `make crossings` runs each block's shortest bench at the crossings
 of the operating ranges (results in doc/crossings.md). `make falsewake` plays the noise of
 .noise into a long silence on the whole macro (results in doc/falsewake.md). After a whole
 `make check`, `make figures PLOT_PYTHON=...` redraws the datasheet's figures and
@@ -250,7 +253,7 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: virlo_sf, virlo_oa, virlo_amp2, virlo_cmp, virlo_bias |
-| layout/ | Magic Tcl scripts of the drawn OA and AMP2, and their shared row helpers |
+| layout/ | Magic Tcl scripts of the drawn OA and AMP2, their shared row helpers, and the antenna check |
 | spice/ | SPICE above the leaves: virlo_afe, virlo, the d_cosim wrapper of the controller |
 | rtl/ | virlo_ctrl.sv, its testbench and the d_cosim top |
 | benches/ | ngspice decks and command benches |
@@ -258,4 +261,4 @@ everything that failed is on the pending list.
 | flow/ | Yosys synthesis to sky130_fd_sc_hd, its SPICE writer, the OpenROAD configuration |
 | signoff/ | sign-off configurations (the macro, the drawn OA and AMP2), the copied limits file, the pending list |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
-| doc/ | datasheet, design review, design failures, crossings, false-wake record, figures and the scripts that write the figures and tables |
+| doc/ | datasheet, design review, design failures, crossings, false-wake record, extracted pair table, figures and the scripts that write the figures and tables |

@@ -78,7 +78,7 @@ outside CI and recorded in doc/crossings.md.
 
 ## Modes
 
-- **Asleep and armed.** EN is high, NORMAL is low and the follower runs at about 100 nA. The
+- **Asleep and armed.** EN is high, NORMAL is low and the follower runs at about 150 nA. The
   chain is open loop from the MEMS node to the comparators, whose inputs carry the tone at
   about 100 times its size. Any comparator edge starts a wake.
 - **Normal.** WUP and NORMAL rise together. The follower moves to its normal mode of a few
@@ -89,7 +89,8 @@ outside CI and recorded in doc/crossings.md.
 - **Hold.** WUP and NORMAL fall when the silence count reaches 2^(HOLD+1) periods, that is 2
   periods (61 us) at HOLD = 0 up to 256 periods (7.8 ms) at HOLD = 7. HOLD is compared every
   cycle, so a change acts at once.
-- **Disabled.** EN low opens the bias, switches the VCM string off and holds the controller in
+- **Disabled.** EN low opens the bias, switches the VCM buffer and its sense string off,
+  holds each comparator's output low with its input pulled to VDD, and holds the controller in
   reset. The macro then draws 0.021 uA (idle bench at tt, run of a294a06).
 - **Trim.** TRIM[3:0] sets the comparators' offset through a binary-weighted current DAC on a
   pedestal of 5.5 LSB. At the three corners the largest step between adjacent codes is 1.33
