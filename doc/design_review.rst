@@ -236,8 +236,9 @@ Review of the signed-off design
 
 The design that first ended SIGNOFF PASS on every configuration was reviewed by reading its
 schematics, netlists, layouts and benches and by short simulations of copies of its own decks.
-Each finding is fixed in this tree unless its last column says otherwise. Figures of the fixed
-design name their run.
+Each finding is fixed in this tree unless its last column says otherwise. The covering rows
+were met at tt, ss and ff in `.ci/run` on a clean clone of commit d868c1d (2026-12-23, OA and
+AMP2 extracted, rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +301,8 @@ design name their run.
      - The noise bench adds a 4kTG source for every junction on MEMS from the operating
        point. The follower runs at 150 nA from a higher-overdrive source, paid for by
        trimming spare current in the bias block.
-     - noise bench (own row input_noise_margin, at most 4.5 uVrms at every corner, and
+     - noise bench (own row input_noise_margin, at most 4.5 uVrms at every corner: 3.81,
+       3.55 and 4.36 uVrms in the CI run of d868c1d; 4.46 at ff_hot_low in
        `make crossings`)
      - yes
    * - RV-14
@@ -316,7 +318,11 @@ design name their run.
        floating nodes wherever its stepping put them.
      - fatal
      - Every whole-macro transient starts from a supply ramp with EN low and refuses any
-       stepped operating point. The comparators define their inputs and OX with EN low.
+       stepped operating point. Each comparator takes EN, holds OX low and pulls its own
+       input (so AP and AN) to VDD while EN is low. AMP2's pseudo-resistor midpoints are
+       still held by leakage alone (pending row amp2_midpoints_disabled). The ten-sample
+       trim at ff found no wake in silence, but sample 8 reads 518.6 uV at 70 C, 1.98 V
+       (pending row trim_ff_mismatch_hot).
      - silence bench: each of the 16 codes enabled in silence (own rows silence_codes at
        every corner, silence_codes_mismatch with 5 samples at ff); trim bench at ff with
        10 samples, recorded in doc/crossings.md
