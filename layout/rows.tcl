@@ -295,6 +295,26 @@ proc rows {rows rowbase} {
 # CAPACITOR UNITS
 # A 22 x 22 um MIM unit centred on (x, y). Units right of the axis are flipped, so that
 # every bottom-plate contact faces the axis.
+# VSS columns at x1 and x2 from ybase up to yjoin, joined across at ybase and ycap
+proc vss_frame {x1 x2 ybase ycap yjoin} {
+    rect metal3 [expr {$x1 - 100}] $ybase [expr {$x1 + 100}] [expr {$yjoin + 100}]
+    rect metal3 [expr {$x2 - 100}] $ybase [expr {$x2 + 100}] [expr {$yjoin + 100}]
+    foreach y [list $ybase $ycap] {
+        rect metal3 [expr {$x1 - 100}] [expr {$y - 100}] [expr {$x2 + 100}] [expr {$y + 100}]
+    }
+}
+
+# Metal2 strap at yjoin from both VSS columns to every VSS riser
+proc vss_strap {x1 x2 yjoin} {
+    rect metal2 [expr {$x1 - 50}] [expr {$yjoin - 50}] [expr {$x2 + 50}] [expr {$yjoin + 50}]
+    via 2 $x1 $yjoin
+    via 2 $x2 $yjoin
+    foreach x $::risers(VSS) {
+        via 2 $x $yjoin
+        reach VSS $x $yjoin
+    }
+}
+
 proc mim {name x y} {
     box [expr {$x - 2386}] [expr {$y - 2240}] [expr {$x - 2386}] [expr {$y - 2240}]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22 nx 1 ny 1

@@ -172,11 +172,7 @@ set ybase [expr {$yfar(0) - 500}]
 set ycap [expr {$yfar(1) + 500}]
 set ylevel [expr {$ygap + 600}]
 set yjoin [expr {$ylevel + 1400}]
-rect metal3 [expr {$xvss - 100}] $ybase [expr {$xvss + 100}] [expr {$yjoin + 100}]
-rect metal3 [expr {$xvssr - 100}] $ybase [expr {$xvssr + 100}] [expr {$yjoin + 100}]
-foreach y [list $ybase $ycap] {
-    rect metal3 [expr {$xvss - 100}] [expr {$y - 100}] [expr {$xvssr + 100}] [expr {$y + 100}]
-}
+vss_frame $xvss $xvssr $ybase $ycap $yjoin
 
 # CHANNELS
 # Each channel stands just outside the widest row. The top-plate nets hop over on metal5,
@@ -203,13 +199,7 @@ foreach {k net} {3 OUTP 4 OUTN} {
     via 2 $xr $ygap
     reach $net $xr $ygap
 }
-rect metal2 [expr {$xvss - 50}] [expr {$yjoin - 50}] [expr {$xvssr + 50}] [expr {$yjoin + 50}]
-via 2 $xvss $yjoin
-via 2 $xvssr $yjoin
-foreach x $risers(VSS) {
-    via 2 $x $yjoin
-    reach VSS $x $yjoin
-}
+vss_strap $xvss $xvssr $yjoin
 
 # DEVICES
 set highest [rows $rows [expr {$yjoin + 400}]]

@@ -151,11 +151,7 @@ rect metal5 [expr {$xgb - 160}] [expr {$ay - 1000 - 160}] [expr {$xgb + 160}] [e
 set ybase [expr {[gap 0] - 500}]
 set ycap [expr {[gap 4] + 500}]
 set yjoin [expr {$ytop + 800}]
-rect metal3 [expr {$xvss - 100}] $ybase [expr {$xvss + 100}] [expr {$yjoin + 100}]
-rect metal3 [expr {$xvssr - 100}] $ybase [expr {$xvssr + 100}] [expr {$yjoin + 100}]
-foreach y [list $ybase $ycap] {
-    rect metal3 [expr {$xvss - 100}] [expr {$y - 100}] [expr {$xvssr + 100}] [expr {$y + 100}]
-}
+vss_frame $xvss $xvssr $ybase $ycap $yjoin
 
 # CHANNELS
 # Each channel stands just outside the widest row. GA and GB hop over on metal5 from their
@@ -169,13 +165,7 @@ foreach net {GA GB} xcolumn [list $xga $xgb] {
     via 3 $xr $ytop
     reach $net $xr $ytop
 }
-rect metal2 [expr {$xvss - 50}] [expr {$yjoin - 50}] [expr {$xvssr + 50}] [expr {$yjoin + 50}]
-via 2 $xvss $yjoin
-via 2 $xvssr $yjoin
-foreach x $risers(VSS) {
-    via 2 $x $yjoin
-    reach VSS $x $yjoin
-}
+vss_strap $xvss $xvssr $yjoin
 
 # DEVICES
 set highest [rows $rows [expr {$yjoin + 400}]]

@@ -268,3 +268,17 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the ratio of DAC current to tail current passed through three mirrors of unlike devices. MREF (LVT PMOS, W 0.5, L 17) copied the bias block's VBP diodes (LVT, W 0.5, L 4), the VBP diode was fed from a VBN copy, and the tail's two NMOS units (W 0.5, L 4) copied the VBN diode. The kit's threshold mismatch of the LVT PMOS (10.9 mV um) alone gives MREF about 3.7 mV, some 10% of its weak-inversion current. The trip point goes as atanh of that ratio, which is about 0.8 at code 15, so an error in the ratio is roughly doubled at the top codes.
 - Fix: the tail is fourteen NMOS units (W 1, L 10) on MDIO's gate, so the tail and every DAC unit copy one diode, and the ratio is a count of matched devices. MREF now sets the scale of the tail and of the DAC together, and VBN has left the comparator. An L 10 unit carries 1.95 L 20 units within 0.6% at equal drain voltage, in six combinations of tt, ss and ff with 0, 27 and 70 C, so the tail needs 14 instances and not 28. At tt the nominal trip points moved from 18.50, 35.56 and 84.80 mV to 18.12, 34.80 and 81.67 mV at codes 0, 5 and 15. Over 20 samples at tt, code 15 trips at 77.9 to 89.7 mV, the largest step is 1.27 to 1.51 dB, the smallest 0.62 to 0.71 dB and the span 12.66 to 13.53 dB, so the 120 mV ramp is kept. The comparator's own current now spreads with MREF, 90 to 145 nA over those samples (119.7 nA nominal, 118.4 before).
 - Run: `signoff sim signoff/virlo.toml trip --corner tt` on commit 414dbcb and on commit 474ed76, `signoff sim signoff/virlo.toml trip --corner tt --samples 20` on the tree that became commit 474ed76, and operating points of single L 10 and L 20 units at the kit's corners (2026-12-23, schematic).
+
+## A mismatch sample at ff reads over 450 uV at 70 C
+
+- Seen: in ten fixed-seed samples of the trim bench at ff, sample 8 kept code 3 at 27 C and 1.8 V and read 518.6 uV at 70 C and 1.98 V, against the specification's 450 uV. The other nine read 346.6 to 367.2 uV there. Its 300 uV trial at code 3 woke 0.87 ms after the tone began, where the other samples woke within a few cycles.
+- Cause: not found yet. The late wake at 27 C says that code 3 sits at the edge of the test tone for this part, so the tester keeps a code that the 0.5 dB bisection at ff then reads high.
+- Fix: none yet. The case stays in signoff/pending (trim_ff_mismatch_hot). The locked mismatch rows run at tt, where all five samples pass.
+- Run: `signoff sim signoff/virlo.toml trim --corner ff --samples 10` on commit 07c7742 (2026-12-23, OA and AMP2 extracted, rest schematic; doc/crossings.md).
+
+## CI over its CPU budget with the repair benches
+
+- Seen: `.ci/run` on a clean clone of d868c1d took 132.3 CPU-minutes on 8 cores, against the plan's 90.
+- Cause: the rows of the design review's repairs need long transients of the whole macro. The silence bench enables the macro 16 times (54.6 ms a run, eight runs of 3.8 to 4.2 CPU-minutes with the five ff samples), and the sustain bench plays two 20 ms tones (4.7 to 5.6 CPU-minutes a corner). The chain netlist also ran at 4.1 to 5.8 CPU seconds per simulated millisecond with every bench at once, against 3.
+- Fix: none that keeps every row, corner and sample; the overrun stays in signoff/pending (cpu_chain). A faster chain netlist is the way down.
+- Run: that `.ci/run` (2026-12-23), per-bench figures from its command logs.
