@@ -138,6 +138,11 @@ runs, 3.0 to 4.1 for the three `model` runs and 1.5 to 1.7 for the three `rewake
 all benches running at once, the chain netlist simulated at 4.1 to 5.8 CPU seconds per
 simulated millisecond, against a budget of 3.
 
+The commits after d868c1d change documents and figures, and move the VSS frame and strap that
+the OA and AMP2 scripts shared into layout/rows.tcl. `make pex` gives the same extracted
+netlists of both blocks before and after that move, and `signoff run` on signoff/virlo_oa.toml
+and signoff/virlo_amp2.toml ended SIGNOFF PASS on it.
+
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.
 
