@@ -24,7 +24,8 @@ may still miss its limit; signoff/pending lists every such row.
        so WUP falls and rises again inside the burst.
      - fatal
      - The chain plays the burst at HOLD = 5 and steps HOLD to 0 at its end. The silence
-       count is compared with 2^(HOLD+1) every cycle, so the change acts at once.
+       count is compared with 2^(HOLD+1) every cycle, and a change of HOLD takes effect once
+       its synchroniser has taken it, a few periods after the pins change.
      - chain bench (one rise, one fall); logic bench cases with edges 13, 20 and 33 T
        apart at every HOLD and a HOLD change while WUP is high
      - yes
@@ -333,6 +334,13 @@ AMP2 extracted, rest schematic).
      - minor
      - VCM is driven by a buffer whose tail comes from VBN; the string only senses VDD/2.
      - split bench (the bias block's current at every corner); stab bench
+     - yes
+   * - Text
+     - The documents claimed WUP held under any tone at any hold, a HOLD change acting at
+       once, and the release latency for any onset.
+     - minor
+     - Each claim narrowed to what the benches show.
+     - sustain, logic, rewake benches
      - yes
 
 Review of the changed OA

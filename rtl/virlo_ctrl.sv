@@ -141,8 +141,9 @@ module virlo_ctrl (
 
             AWAKE: begin
                 // An edge seen restarts the count ahead of the terminal count
-                // test. The limit is compared every period, so a lower HOLD
-                // ends the wake at once.
+                // test. The limit comes from hold_value, so a change of HOLD
+                // takes effect once the synchroniser has taken it, a few
+                // periods after the pins change.
                 if (edge_seen) begin
                     silence_next = '0;
                 end else if (silence + 9'd1 >= hold_limit) begin

@@ -11,7 +11,9 @@ WUP on the first edge and releases it after a programmable silence. NORMAL follo
 moves the follower between its low-power and normal modes, which steps the MEMS node through
 the follower's gate charge. At both edges of WUP the controller therefore closes all three
 settle switches and opens them front to back (SF, OA, AMP2) before it listens again, so the
-path has settled and WUP stays high for as long as sound lasts.
+path has settled when it does. At HOLD = 5 WUP then stays high for as long as a 1 kHz tone
+lasts. A hold shorter than the gap between the comparator edges of one cycle (HOLD = 0 to 3
+for a 1 kHz tone) lets WUP fall and rise again inside the tone.
 
 ```
  MEMS ──┬──[SF]──SFOUT──┬─ (main channel, later)
@@ -107,8 +109,8 @@ tester's own tone. The stretch window of 200 to 350 uV is missed at ff (367 uV a
 The repairs of the review of the signed-off design have their own rows in the same run, all met
 at tt, ss and ff (doc/datasheet.md has the table):
 
-- 20 ms tones at 1 mV and at twice the corner's trimmed threshold keep WUP high to their end, and
-  WUP falls 2.04 to 2.13 ms after each (sustain bench).
+- At HOLD = 5, 20 ms tones at 1 mV and at twice the corner's trimmed threshold keep WUP high to
+  their end, and WUP falls 2.04 to 2.13 ms after each (sustain bench).
 - The follower's normal-mode current 16 T after NORMAL rises is within 0.01% of its settled
   4.47 to 5.42 uA (sfmode bench).
 - AP - AN moves by at most 34 uV at any settle-switch release in silence (sustain bench).
@@ -138,10 +140,10 @@ runs, 3.0 to 4.1 for the three `model` runs and 1.5 to 1.7 for the three `rewake
 all benches running at once, the chain netlist simulated at 4.1 to 5.8 CPU seconds per
 simulated millisecond, against a budget of 3.
 
-The commits after d868c1d change documents and figures, and move the VSS frame and strap that
-the OA and AMP2 scripts shared into layout/rows.tcl. `make pex` gives the same extracted
-netlists of both blocks before and after that move, and `signoff run` on signoff/virlo_oa.toml
-and signoff/virlo_amp2.toml ended SIGNOFF PASS on it.
+The commits after d868c1d change documents, figures and one comment in rtl/virlo_ctrl.sv, and
+move the VSS frame and strap that the OA and AMP2 scripts shared into layout/rows.tcl. `make
+pex` gives the same extracted netlists of both blocks before and after that move, and `signoff
+run` on signoff/virlo_oa.toml and signoff/virlo_amp2.toml ended SIGNOFF PASS on it.
 
 Rows not met, and every part not built yet, are listed in signoff/pending, which
 `make check` prints before it runs `signoff run`.

@@ -84,11 +84,18 @@ outside CI and recorded in doc/crossings.md.
 - **Normal.** WUP and NORMAL rise together. The follower moves to its normal mode of a few
   microamps for the main channel. Its gate charge steps the MEMS node, so all three settle
   switches close as they do at a fall and open in stages (SF, OA, AMP2) within 20 clock
-  periods. Every comparator edge after the window restarts the silence count, and WUP stays
-  high for as long as sound lasts.
+  periods. Every comparator edge after the window restarts the silence count, so WUP stays
+  high while the edges come closer together than the hold: at HOLD = 5, for as long as a
+  1 kHz tone lasts (sustain bench).
 - **Hold.** WUP and NORMAL fall when the silence count reaches 2^(HOLD+1) periods, that is 2
-  periods (61 us) at HOLD = 0 up to 256 periods (7.8 ms) at HOLD = 7. HOLD is compared every
-  cycle, so a change acts at once.
+  periods (61 us) at HOLD = 0 up to 256 periods (7.8 ms) at HOLD = 7. A tone gives comparator
+  edges only near its peaks, so the longest gap between edges is close to half its period. At
+  HOLD = 0 to 3 the hold (2 to 16 periods, at most 0.49 ms) is shorter than that gap for a
+  continuous 1 kHz tone, so WUP falls inside the tone and rises again after the settle window,
+  and NORMAL follows each edge. A lower tone needs a longer hold. HOLD passes a two-flop
+  synchroniser and is taken only when two successive samples agree, so a change of HOLD takes
+  effect once the synchroniser has taken it, a few periods after the pins change. The logic
+  bench requires WUP to fall within 10 periods of a step from HOLD = 5 to 0 after a burst.
 - **Disabled.** EN low opens the bias, switches the VCM buffer and its sense string off,
   holds each comparator's output low with its input pulled to VDD, and holds the controller in
   reset. The macro then draws 0.021 uA (idle bench at tt, run of d868c1d).
@@ -126,11 +133,12 @@ WUP         ___________________________________/‾‾‾‾‾‾‾‾‾‾�
 | WUP falls | NORMAL falls, all switches close and open at 16 T, 18 T and 20 T as at the rise, capture is enabled 24 T after the fall |
 
 After the fall, no WUP comes in silence for 4.8 ms at the shortest hold at every corner, and
-a 1 mV tone that is on while the switches open still wakes the part within 0.53 ms (chain and
-rewake benches in the run of d868c1d, OA and AMP2 extracted). Under continuous sound WUP stays
-high for as long as the tone lasts, and falls 2.04 to 2.13 ms after it ends at HOLD = 5, within
-the hold of 64 T and one window (sustain bench, 20 ms tones at 1 mV and at twice the trimmed
-threshold, same run).
+a 1 mV tone that starts 15 T after the burst ends, so that it is on while the switches open,
+still wakes the part within 0.53 ms of its onset (chain and rewake benches in the run of
+d868c1d, OA and AMP2 extracted). A tone that is already on at the fall waits for capture, which
+opens 24 T after the fall. Under continuous sound at HOLD = 5 WUP stays high for as long as
+the tone lasts, and falls 2.04 to 2.13 ms after it ends, within the hold of 64 T and one
+window (sustain bench, 20 ms tones at 1 mV and at twice the trimmed threshold, same run).
 
 ## Production trim
 
