@@ -140,6 +140,14 @@ runs, 3.0 to 4.1 for the three `model` runs and 1.5 to 1.7 for the three `rewake
 all benches running at once, the chain netlist simulated at 4.1 to 5.8 CPU seconds per
 simulated millisecond, against a budget of 3.
 
+The CI run of ac8a1d3 (2026-12-23) ran on another machine, with 8 cores of 2.0 GHz on which the
+same decks took about 3.5 times the CPU time. It ended SIGNOFF PASS on all three
+configurations, with 61 of 61 rows and 3 of 3 faults on signoff/virlo.toml, and took 69 min 55
+s of wall time and 460.3 CPU-minutes (user and system time of `.ci/run`, from GNU time). Its
+eight `silence` runs took 12.1 to 14.8 CPU-minutes each, its three `sustain` runs 18.4 to 22.2,
+and its chain netlist simulated at 18.0 to 21.7 CPU seconds per simulated millisecond. The
+commit after ac8a1d3 changes only this README and signoff/pending.
+
 The commits after d868c1d change documents, figures and one comment in rtl/virlo_ctrl.sv, and
 move the VSS frame and strap that the OA and AMP2 scripts shared into layout/rows.tcl. `make
 pex` gives the same extracted netlists of both blocks before and after that move, and `signoff
