@@ -12,7 +12,7 @@ moves the follower between its low-power and normal modes, which steps the MEMS 
 the follower's gate charge. At both edges of WUP the controller therefore closes all three
 settle switches and opens them front to back (SF, OA, AMP2) before it listens again, so the
 path has settled when it does. At HOLD = 5 WUP then stays high for as long as a 1 kHz tone
-lasts. A hold shorter than the gap between the comparator edges of one cycle (HOLD = 0 to 3
+lasts (sustain bench, CI run of d868c1d, OA and AMP2 extracted, rest schematic). A hold shorter than the gap between the comparator edges of one cycle (HOLD = 0 to 3
 for a 1 kHz tone) lets WUP fall and rise again inside the tone.
 
 ```
@@ -146,7 +146,7 @@ configurations, with 61 of 61 rows and 3 of 3 faults on signoff/virlo.toml, and 
 s of wall time and 460.3 CPU-minutes (user and system time of `.ci/run`, from GNU time). Its
 eight `silence` runs took 12.1 to 14.8 CPU-minutes each, its three `sustain` runs 18.4 to 22.2,
 and its chain netlist simulated at 18.0 to 21.7 CPU seconds per simulated millisecond. The
-commit after ac8a1d3 changes only this README and signoff/pending.
+commits after ac8a1d3 change only this README, signoff/pending and doc/failures.md.
 
 The commits after d868c1d change documents, figures and one comment in rtl/virlo_ctrl.sv, and
 move the VSS frame and strap that the OA and AMP2 scripts shared into layout/rows.tcl. `make

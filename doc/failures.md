@@ -282,3 +282,4 @@ Where a figure is quoted, the run that showed it is named.
 - Cause: the rows of the design review's repairs need long transients of the whole macro. The silence bench enables the macro 16 times (54.6 ms a run, eight runs of 3.8 to 4.2 CPU-minutes with the five ff samples), and the sustain bench plays two 20 ms tones (4.7 to 5.6 CPU-minutes a corner). The chain netlist also ran at 4.1 to 5.8 CPU seconds per simulated millisecond with every bench at once, against 3.
 - Fix: none that keeps every row, corner and sample; the overrun stays in signoff/pending (cpu_chain). A faster chain netlist is the way down.
 - Run: that `.ci/run` (2026-12-23), per-bench figures from its command logs.
+- Seen again: `.ci/run` on a clean clone of ac8a1d3 (2026-12-23) took 460.3 CPU-minutes on another machine of 8 cores at 2.0 GHz, where the chain netlist ran at 18.0 to 21.7 CPU seconds per simulated millisecond; the cause and the row stand as above.
